@@ -28,7 +28,7 @@ rsig_n sig_n vinn 500
 
 xdrivers p1 p1e p2 pd p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c pd_t pd_c vdd 0 phase_drivers
 xbias vdd 0 pd_t pd_c isnk_fc isrc_fc isnk_ab isrc_ab cmref bias
-xnetwork vinp vinn inp inn outp outn vcmi vcmo p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd 0 flip_around
+xnetwork vinp vinn inp inn outp outn vcmi p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd 0 flip_around
 xcmfb outp outn vcmo cmref cmc p1_t p1_c p2_t p2_c pd_t pd_c vdd 0 cmfb
 xamp inp inn aoutp aoutn cmc rst_t rst_c pd_t pd_c trim0 trim1 trim2 isnk_fc isrc_fc isnk_ab isrc_ab vdd 0 amplifier
 * input of the .noise analyses, connected to nothing

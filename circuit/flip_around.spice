@@ -1,4 +1,4 @@
-.subckt flip_around vinp vinn inp inn outp outn vcmi vcmo p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd vss
+.subckt flip_around vinp vinn inp inn outp outn vcmi p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd vss
 
 * SAMPLING CAPACITORS
 * The top plate (PLUS) faces the amplifier input because it has the smaller parasitic.
@@ -17,11 +17,11 @@ xmp_in_n vinn p1_c bottom_n vdd sg13_lv_pmos w=115u l=0.13u ng=12 as=33.35p ad=3
 xmn_top_p inn p1e_t vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ about 2 kohm at 0.3 V, constant, so it adds no tau spread
 xmn_top_n inp p1e_t vcmi vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ mirror of the p side
 
-* OUTPUT RESET TO VCMO
-xmn_rst_p outp rst_t vcmo vss sg13_lv_nmos w=4u l=0.3u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ about 2 kohm at mid-rail at slow, resets 2.2 pF well inside track
-xmp_rst_p outp rst_c vcmo vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ completes the gate above mid-rail
-xmn_rst_n outn rst_t vcmo vss sg13_lv_nmos w=4u l=0.3u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ mirror of the p side
-xmp_rst_n outn rst_c vcmo vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ mirror of the p side
+* OUTPUT RESET
+* The outputs are shorted to each other only. The common-mode loop holds them at vcmo in track,
+* so the output stage draws nothing from the vcmo pin.
+xmn_rst outp rst_t outn vss sg13_lv_nmos w=4u l=0.3u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ about 2 kohm at mid-rail at slow, clears 0.8 V across 2.2 pF well inside track
+xmp_rst outp rst_c outn vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u  $ completes the gate above mid-rail
 
 * HOLD SWITCHES TO THE OUTPUTS
 * These carry no current once settled, so they are a sixth of the input switches.

@@ -1,7 +1,7 @@
 .subckt sample_hold vinp vinn outp outn vcmi vcmo p1 p1e p2 pd trim0 trim1 trim2 vdd vss
 xdrivers p1 p1e p2 pd p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c pd_t pd_c vdd vss phase_drivers
 xbias vdd vss pd_t pd_c isnk_fc isrc_fc isnk_ab isrc_ab cmref bias
-xnetwork vinp vinn inp inn outp outn vcmi vcmo p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd vss flip_around
+xnetwork vinp vinn inp inn outp outn vcmi p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd vss flip_around
 xcmfb outp outn vcmo cmref cmc p1_t p1_c p2_t p2_c pd_t pd_c vdd vss cmfb
 xamp inp inn outp outn cmc rst_t rst_c pd_t pd_c trim0 trim1 trim2 isnk_fc isrc_fc isnk_ab isrc_ab vdd vss amplifier
 

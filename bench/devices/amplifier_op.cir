@@ -37,8 +37,8 @@ let iop = 1e6*@n.xamp.xoutput.xop_p.nsg13_lv_pmos[ids]
 echo "ifp_ua = $&ifp"
 echo "ifn_ua = $&ifn"
 echo "iop_ua = $&iop"
-echo "vhref = $&v(xamp.vhref)"
-echo "vlref = $&v(xamp.vlref)"
+echo "vhref = $&v(xamp.xoutput.vhref)"
+echo "vlref = $&v(xamp.xoutput.vlref)"
 dc vshift -0.8 0.8 0.01
 let vout = v(aoutp)-v(aoutn)
 let vlow = v(xamp.low_p)-v(xamp.low_n)

@@ -24,5 +24,7 @@ set wr_vecnames
 option numdgt=10
 run
 wrdata supply.txt i(vsupply)
+set altshow
+show all : ide > drain.txt
 .endc
 .end

@@ -2,8 +2,11 @@
 * The blocks of sample_hold joined as in hold, or as in track with track=1. The amplifier outputs (aoutp, aoutn) meet the
 * network (outp, outn) through the probes below, which break every loop, the common-mode path
 * through Cs and the input pair included. The probe follows the double injection of Middlebrook:
-* a series voltage in one run and a shunt current in the other, each of sign nsign on the n side.
-.param kdiv=0.5 vinject=1 iinject=0 track=0
+* a series voltage in one run and a shunt current in the other, each of phase nphase on the n side.
+.param vinject=1 iinject=0 track=0 vdiff=0
+* kdiv is no longer read. It stays declared because the noise deck and the trim bench still set it,
+* and alterparam stops the run on a parameter that does not exist.
+.param kdiv=0.5
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xcdec_vdd vdd 0 cap_cmim w=81.6u l=81.6u
@@ -45,18 +48,22 @@ cw_cmc cmc 0 5f
 cw_cmref cmref 0 20f
 
 * DC PATHS FOR THE OPERATING POINT
-* In hold the top plates and cmc hold charge and have no DC path. These 1 G resistors give
-* them one and act below 1 Hz only. The top plates sit at half the output, and cmc at kdiv
-* times the output common mode, with kdiv set to cmref/vcmo by the deck before the AC run.
+* In hold the top plates and cmc keep their charge and have no DC path. The 1 G paths below give
+* them the quiescent point of hold. The top plates sit at vcmi, with half the error of the
+* differential output against vdiff on each, and cmc sits at the output common mode less
+* vcmo - cmref, the voltage that the CMFB capacitors take in track. With the capacitors the paths
+* cross over below about 1 kHz.
 rdc_fp outp inn 1g noisy=0
-rdc_gp inn shift 1g noisy=0
+rdc_gp inn plate_p 1g noisy=0
 rdc_fn outn inp 1g noisy=0
-rdc_gn inp 0 1g noisy=0
-rdc_cp outp cmc 1g noisy=0
-rdc_cn outn cmc 1g noisy=0
-rdc_cg cmc 0 {0.5g*kdiv/(1-kdiv)} noisy=0
-* a DC shift here moves the differential output to -vshift, for DC sweeps
-vshift shift 0 0
+rdc_gn inp plate_n 1g noisy=0
+bplate_p plate_p 0 v=2*v(vcmi)-v(outn)+v(shift)
+bplate_n plate_n 0 v=2*v(vcmi)-v(outp)-v(shift)
+rdc_cp outp cmsense 1g noisy=0
+rdc_cn outn cmsense 1g noisy=0
+bcmc cmsense cmc v=v(vcmo)-v(cmref)
+* the differential output is -vshift, set by vdiff or by a DC sweep of vshift
+vshift shift 0 {-vdiff}
 
 * PROBES
 vx_p junction_p aoutp dc 0 ac {vinject} 0

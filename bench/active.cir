@@ -3,6 +3,7 @@ lagless_sample_hold active: supply current while sampling at 2 MHz, code 4
 .include circuit/sample_hold.spice
 .include bench/fixture.inc
 .include bench/clocks.inc
+.include bench/awake.inc
 .options method=gear reltol=5e-4
 
 vpd pd_src 0 0

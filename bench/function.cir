@@ -3,6 +3,7 @@ lagless_sample_hold function: 16 held samples within +-0.7 V with full-scale ste
 .include circuit/sample_hold.spice
 .include bench/fixture.inc
 .include bench/clocks.inc
+.include bench/awake.inc
 .options method=gear reltol=5e-4
 
 * TRIM AND POWER-DOWN

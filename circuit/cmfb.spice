@@ -47,16 +47,16 @@ xmp_b_ref top_b p1_c cmref vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.
 * LOOP ATTENUATION
 * The whole top current of the amplifier follows cmc, so the common-mode loop has four times the
 * transconductance of a loop that moves a quarter of it. This capacitor divides the sensed output
-* common mode by about four and brings the loop crossover back near 5 MHz, below the pole of the
+* common mode by about seven and brings the loop crossover near 6 MHz, well below the pole of the
 * common-mode mirror.
-xcatt cmc vss cap_cmim w=24.5u l=24.5u   $ 0.9 pF
+xcatt cmc vss cap_cmim w=34.6u l=34.6u   $ 1.8 pF
 
 * DC PATHS
-* A pmos held just below threshold joins each set's top plate to cmref through 2 to 150 Mohm over the corners. It
-* gives cmc a DC level for the operating point, and it drains a set's charge in microseconds, far
-* slower than the half period in which the set closes the loop.
+* A pmos held just below threshold joins the top plate of set A to cmref through 2 to 150 Mohm over
+* the corners. It gives cmc a DC level for the operating point, which starts in track, and it drains
+* the set's charge in microseconds, far slower than the half period in which the set closes the loop.
+* In hold the switch to cmref shorts it.
 xmp_a_dc top_a vss cmref cmref sg13_lv_pmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xmp_b_dc top_b vss cmref cmref sg13_lv_pmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * SLEEP
 xmn_pd cmc pd_t vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small, its leakage droops cmc by under 1 mV in a hold at fast

@@ -49,11 +49,11 @@ xcasn_n low_n vbnc fold_n vss sg13_lv_nmos w=16u l=0.5u ng=8 as=4.6p ad=4.6p ps=
 * The whole top current comes from the common-mode mirror, so the loop acts on all of it and the
 * output common mode moves by only about 34 mV per unit of fractional branch imbalance.
 xrcmd vdd scmd vss rppd w=1u l=29u                                                        ; 7.5 k, 30 mV like every pmos source
-xcmd cmd cmd scmd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.3p ad=2.3p ps=17u pd=17u           ; mirror diode, 0.5 uA/um
+xcmd cmd cmd scmd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.3p ad=2.3p ps=17u pd=17u         ; mirror diode, 0.5 uA/um, short for a fast mirror pole
 xrcmo_p vdd scmo_p vss rppd w=4u l=29u                                                     ; 1.9 k, 30 mV
-xcmo_p top_p cmd scmo_p vdd sg13_lv_pmos w=32u l=1u ng=8 as=9.3p ad=9.3p ps=65u pd=65u    ; 16 uA into each branch
+xcmo_p top_p cmd scmo_p vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=9.3p ad=9.3p ps=65u pd=65u    ; 16 uA into each branch
 xrcmo_n vdd scmo_n vss rppd w=4u l=29u
-xcmo_n top_n cmd scmo_n vdd sg13_lv_pmos w=32u l=1u ng=8 as=9.3p ad=9.3p ps=65u pd=65u
+xcmo_n top_n cmd scmo_n vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=9.3p ad=9.3p ps=65u pd=65u
 xcasp_p high_p vbpc top_p vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.6p ad=4.6p ps=33u pd=33u ; 16 uA at 1 uA/um
 xcasp_n high_n vbpc top_n vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.6p ad=4.6p ps=33u pd=33u
 

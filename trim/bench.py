@@ -86,6 +86,7 @@ def transient_deck(title, sequence, data_file):
     lines = deck_header(title) + [
         f".include {ROOT}/circuit/sample_hold.spice",
         f".include {ROOT}/bench/fixture.inc",
+        f".include {ROOT}/bench/awake.inc",
         f"vp1 p1_src 0 pwl({clocks['p1']})",
         "rp1 p1_src p1 200",
         f"vp1e p1e_src 0 pwl({clocks['p1e']})",

@@ -59,8 +59,10 @@ rdc_fn outn inp 1g noisy=0
 rdc_gn inp plate_n 1g noisy=0
 bplate_p plate_p 0 v=2*v(vcmi)-v(outn)+v(shift)
 bplate_n plate_n 0 v=2*v(vcmi)-v(outp)-v(shift)
-rdc_cp outp cmsense 1g noisy=0
-rdc_cn outn cmsense 1g noisy=0
+* The cmc path is 20 M a side because the off switches of the CMFB leak a few nA into cmc at fast,
+* which moved the outputs 110 mV above vcmo through 1 G paths. It still crosses over near 10 kHz.
+rdc_cp outp cmsense 20meg noisy=0
+rdc_cn outn cmsense 20meg noisy=0
 bcmc cmsense cmc v=v(vcmo)-v(cmref)
 * the differential output is -vshift, set by vdiff or by a DC sweep of vshift
 vshift shift 0 {-vdiff}

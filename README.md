@@ -79,7 +79,7 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 | bench/ | ngspice decks of the rows, command benches (trim, wakeup) and the post scripts that measure their output |
 | bench/devices/, bench/blocks/ | device and block benches run outside CI |
 | measure/ | measurement code of the benches |
-| trim/ | the production trim procedure and the trim bench |
+| trim/ | the production trim procedure (procedure.py) and its SAR model (sar.py) |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the committed copy of the locked limits and the pending list |
 | doc/ | sizing, design review, results and design notes |

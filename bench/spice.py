@@ -43,20 +43,30 @@ def simulate(folder, name, deck):
         raise BenchError(f"{name}: ngspice failed: " + "; ".join(failed[:3] or [f"exit {result.returncode}"]))
 
 
-def logic_pwl(times, high_at_start=False, edge=0.5e-9):
-    """PWL text of a logic line between 0 and vdd that toggles at each time, with edges centred there."""
+def logic_points(times, high_at_start=False, edge=0.5e-9):
+    """Corners (time, level 0 or 1) of a logic line that toggles at each time, with edges centred there."""
     level = 1 if high_at_start else 0
     points = [(0.0, level)]
     for time in times:
         points += [(time - edge / 2, level), (time + edge / 2, 1 - level)]
         level = 1 - level
-    return " ".join(f"{t * 1e9:.4f}n {{{v}*vdd}}" for t, v in points)
+    return points
 
 
-def transient_control(stop, data_file, vectors):
-    """The .tran line and the control block that run it and write the vectors to data_file."""
+def logic_pwl(times, high_at_start=False, edge=0.5e-9):
+    """PWL text of a logic line between 0 and vdd that toggles at each time."""
+    return " ".join(f"{t * 1e9:.4f}n {{{v}*vdd}}" for t, v in logic_points(times, high_at_start, edge))
+
+
+def transient_control(stop, data_file, vectors, nodes, step=0.2e-9):
+    """The .tran line and the control block that run it and write the vectors to data_file.
+
+    Only the nodes that are read are saved, since a whole-circuit run that keeps every node holds
+    hundreds of megabytes for each 10 us of transient.
+    """
     return [
-        f".tran 0.2n {stop * 1e9:.1f}n",
+        ".save " + " ".join(f"v({node})" for node in nodes),
+        f".tran {step * 1e9:g}n {stop * 1e9:.1f}n",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

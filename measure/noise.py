@@ -31,3 +31,19 @@ def integrate_rms(freq, density, f0=None, f1=None):
     band = np.concatenate(([f0], freq[inside], [f1]))
     values = np.concatenate(([np.interp(f0, freq, power)], power[inside], [np.interp(f1, freq, power)]))
     return float(np.sqrt(trapezoid(values, band)))
+
+
+def sampled_and_hold_rms(track, hold):
+    """Output rms of the charge sampled in track and the noise added in hold.
+
+    The two come from separate .noise runs and are independent, so their powers add.
+    """
+    try:
+        parts = np.array([track, hold], dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("track and hold noise must both be numbers") from None
+    if parts.shape != (2,) or not np.all(np.isfinite(parts)):
+        raise WaveformError("track and hold noise must both be numbers")
+    if np.any(parts < 0):
+        raise WaveformError("a noise rms is negative")
+    return float(np.sqrt(np.sum(parts**2)))

@@ -1,6 +1,9 @@
 """Figures of held samples: the main function error and the static gain error."""
 import numpy as np
 
+from measure import clock
+from measure.waveform import value_at
+
 
 def _pair(held, applied):
     held = np.asarray(held, dtype=float)
@@ -12,6 +15,23 @@ def _pair(held, applied):
     return held, applied
 
 
+def worst(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("no figures to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a figure is not a number")
+    return float(np.max(values))
+
+
+# MAIN FUNCTION
+def held_samples(t, out, sample, count):
+    """Held output at each end of hold and the sample tracked before it, for periods 0 to count-1."""
+    held = np.array([value_at(t, out, clock.end_of_hold(k)) for k in range(count)])
+    applied = np.array([value_at(t, sample, clock.in_track(k)) for k in range(count)])
+    return held, applied
+
+
 def function_error_mv(held, applied):
     """Worst held error, in mV, after the mean offset is removed."""
     held, applied = _pair(held, applied)
@@ -19,6 +39,32 @@ def function_error_mv(held, applied):
     return float(np.max(np.abs(error - error.mean())) * 1e3)
 
 
+def offset_mv(held, applied):
+    held, applied = _pair(held, applied)
+    return float((held - applied).mean() * 1e3)
+
+
+def largest_change_mv(t, v, times, span):
+    """Largest change of v, in mV, from each time to span after it."""
+    times = list(times)
+    if not times:
+        raise ValueError("no instants to read")
+    return worst(abs(value_at(t, v, time + span) - value_at(t, v, time)) * 1e3 for time in times)
+
+
+def drive_reset_mv(t, pairs, count):
+    """Largest difference, in mV, between each node and its reference at the end of the tracks of periods 0 to count-1.
+
+    pairs holds (node, reference) vectors on the time axis t.
+    """
+    pairs = list(pairs)
+    if not pairs or count < 1:
+        raise ValueError("no drive nodes or periods to read")
+    return worst(abs(value_at(t, node, clock.end_of_track(k)) - value_at(t, reference, clock.end_of_track(k))) * 1e3
+                 for k in range(count) for node, reference in pairs)
+
+
+# STATIC GAIN
 def gain_error_pct(held, applied):
     """Static gain error, in %, of the held pair (positive sample, negative sample)."""
     held, applied = _pair(held, applied)
@@ -26,3 +72,14 @@ def gain_error_pct(held, applied):
         raise ValueError("expected a positive and a negative sample, in that order")
     gain = (held[0] - held[1]) / (applied[0] - applied[1])
     return float(abs(1.0 - gain) * 100.0)
+
+
+def code_gain_errors_pct(t, out, source, codes):
+    """Gain error of each trim code in %, code k holding +0.7 V in period 2k and -0.7 V in period 2k+1."""
+    errors = []
+    for code in range(codes):
+        periods = (2 * code, 2 * code + 1)
+        held = [value_at(t, out, clock.end_of_hold(k)) for k in periods]
+        applied = [value_at(t, source, clock.sampled(k)) for k in periods]
+        errors.append(gain_error_pct(held, applied))
+    return errors

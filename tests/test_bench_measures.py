@@ -1,10 +1,20 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from bench import wakeup as wakeup_bench
+from bench.trim import LONG_HOLD, Sweep
 from measure import clock
+from measure.clock import HoldSchedule
 from measure.loop import LoopError, double_injection, phase_margin
-from measure.sampling import function_error_mv, gain_error_pct
-from measure.wakeup import first_settled
+from measure.noise import sampled_and_hold_rms
+from measure.sampling import (code_gain_errors_pct, drive_reset_mv, function_error_mv, gain_error_pct, held_samples,
+                              largest_change_mv, offset_mv, worst)
+from measure.waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # DOUBLE INJECTION
@@ -85,30 +95,205 @@ def test_gain_error_rejects_garbled_pairs(held, applied):
         gain_error_pct(held, applied)
 
 
-# WAKE-UP
-def test_first_settled_hold():
-    values = [0.2, 0.69, 0.6995, 0.69985, 0.6999, 0.7]
-    assert first_settled(values, 0.4e-3) == 3
+# HELD SAMPLES ON THE BENCH CLOCK
+def segments_waveform(segments, stop):
+    """Piecewise-constant waveform, with 0.1 ns ramps, from (start, value) pairs in time order."""
+    t, v = [], []
+    for index, (start, value) in enumerate(segments):
+        end = segments[index + 1][0] if index + 1 < len(segments) else stop
+        t += [start + 0.05e-9, end - 0.05e-9]
+        v += [value, value]
+    t[0] = 0.0
+    return np.array(t), np.array(v)
 
 
-def test_a_late_excursion_moves_the_settled_hold():
-    values = [0.7, 0.7, 0.701, 0.7, 0.7, 0.7]
-    assert first_settled(values, 0.4e-3) == 3
-    assert first_settled(values[::-1], 0.4e-3) == 0 or first_settled(values[::-1], 0.4e-3) is None
+def gain_run(gains, after_p2=5e-3):
+    """Source and held output of the gain bench: code k holds +0.7 V in period 2k and -0.7 V in period 2k+1.
+
+    The output is 0 in track and moves by after_p2 once p2 falls, so a read at the wrong instant shows.
+    """
+    source, out = [(0.0, 0.7)], []
+    for k in range(2 * len(gains)):
+        applied = 0.7 if k % 2 == 0 else -0.7
+        gain = gains[k // 2]
+        start = k * clock.PERIOD
+        source.append((start + 260e-9, -applied))
+        out += [(start, 0.0), (start + clock.P2_RISE, gain * applied), (start + clock.P2_FALL, gain * applied + after_p2)]
+    stop = 2 * len(gains) * clock.PERIOD
+    t, vsource = segments_waveform(source, stop)
+    t_out, vout = segments_waveform(out, stop)
+    return t_out, vout, np.interp(t_out, t, vsource)
 
 
-def test_too_short_a_run_is_no_settled_output():
-    assert first_settled([0.1, 0.2, 0.7, 0.7], 0.4e-3) is None
+def test_gain_of_each_code_from_its_own_pair_of_periods():
+    gains = [1 - 1e-4 * (code + 1) for code in range(8)]
+    t, out, source = gain_run(gains)
+    errors = code_gain_errors_pct(t, out, source, 8)
+    assert errors == pytest.approx([0.01 * (code + 1) for code in range(8)], abs=1e-6)
+    assert worst(errors) == pytest.approx(0.08, abs=1e-6)
 
 
-@pytest.mark.parametrize("values, tolerance", [([], 1e-3), ([0.7, float("nan"), 0.7], 1e-3), ([0.7, 0.7, 0.7], 0)])
-def test_first_settled_rejects_garbled_input(values, tolerance):
+def test_gain_worst_in_both_orders_and_signs():
+    gains = [1 + 3e-4, 1 - 1e-4, 1 - 9e-4, 1 + 2e-4, 1, 1 - 5e-4, 1 + 4e-4, 1 - 2e-4]
+    for ordered in (gains, gains[::-1]):
+        t, out, source = gain_run(ordered)
+        errors = code_gain_errors_pct(t, out, source, 8)
+        assert errors == pytest.approx([abs(gain - 1) * 100 for gain in ordered], abs=1e-6)
+        assert worst(errors) == pytest.approx(0.09, abs=1e-6)
+
+
+def test_gain_run_too_short_fails():
+    t, out, source = gain_run([1.0] * 7)
     with pytest.raises(ValueError):
-        first_settled(values, tolerance)
+        code_gain_errors_pct(t, out, source, 8)
 
 
-# CLOCK
-def test_capture_is_two_ns_before_p2_falls():
-    assert clock.end_of_hold(3) == pytest.approx(3 * 500e-9 + 493e-9)
-    assert clock.p2_fall(3) - clock.end_of_hold(3) == pytest.approx(2e-9)
-    assert clock.mid_hold(0) == pytest.approx(372.5e-9)
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_worst_of_nothing_or_garbage_fails(values):
+    with pytest.raises(ValueError):
+        worst(values)
+
+
+def test_function_samples_read_at_the_capture_and_in_track():
+    samples = [0.7, -0.7, 0.65, -0.6]
+    errors = [0.2e-3, -0.1e-3, 0.5e-3, 0.0]
+    sample, out = [], []
+    for k, (value, error) in enumerate(zip(samples, errors)):
+        start = k * clock.PERIOD
+        sample.append((start - 240e-9 if k else 0.0, value))
+        out += [(start, 0.0), (start + clock.P2_RISE, value + error + 1e-3), (start + clock.P2_FALL, 0.3)]
+    t, vsample = segments_waveform(sample, 4 * clock.PERIOD)
+    t_out, vout = segments_waveform(out, 4 * clock.PERIOD)
+    held, applied = held_samples(t_out, vout, np.interp(t_out, t, vsample), 4)
+    assert held == pytest.approx(np.array(samples) + np.array(errors) + 1e-3)
+    assert applied == pytest.approx(samples)
+    assert offset_mv(held, applied) == pytest.approx(1.15)
+    assert function_error_mv(held, applied) == pytest.approx(0.35)
+
+
+def test_largest_change_in_both_orders():
+    t = np.linspace(0.0, 10.0, 1001)
+    v = np.where(t < 3.0, 0.0, 2e-3) + np.where(t < 7.0, 0.0, -5e-3)
+    assert largest_change_mv(t, v, [2.5, 6.5], 1.0) == pytest.approx(5.0)
+    assert largest_change_mv(t, v, [6.5, 2.5], 1.0) == pytest.approx(5.0)
+    assert largest_change_mv(t, v, [2.5], 1.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        largest_change_mv(t, v, [9.5], 1.0)
+    with pytest.raises(ValueError):
+        largest_change_mv(t, v, [], 1.0)
+
+
+def test_drive_reset_read_at_the_end_of_track():
+    t = np.linspace(0.0, 2 * clock.PERIOD, 10001)
+    reference = np.full_like(t, 0.7)
+    # the node matches its reference 5 ns before p1 falls and sits 50 mV off in hold
+    node = np.where((t % clock.PERIOD) < clock.P1_FALL, 0.7 + 1e-3 * (t > clock.PERIOD), 0.75)
+    assert drive_reset_mv(t, [(node, reference)], 2) == pytest.approx(1.0, abs=1e-6)
+    assert drive_reset_mv(t, [(reference, node)], 2) == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(ValueError):
+        drive_reset_mv(t, [], 2)
+
+
+# CAPTURE INSTANTS AGAINST THE P2 EDGES
+def spice_number(text):
+    scale = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def pulse_edges(name):
+    """First and second 50 % edges and period of a pulse source in bench/clocks.inc."""
+    text = (ROOT / "bench" / "clocks.inc").read_text()
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+pulse\(([^)]*)\)", text, re.M)
+    assert match, f"no pulse source {name} in bench/clocks.inc"
+    delay, rise, fall, width, period = (spice_number(field) for field in match.group(1).split()[2:7])
+    return delay + rise / 2, delay + rise + width + fall / 2, period
+
+
+def pwl_edges(text):
+    """50 % crossings of a logic PWL written as time and {level*vdd} pairs, rising and falling."""
+    fields = text.split()
+    times = np.array([spice_number(field) for field in fields[0::2]])
+    levels = np.array([float(re.match(r"\{(\d)\*vdd\}", field).group(1)) for field in fields[1::2]])
+    rising, falling = [], []
+    for index in range(len(times) - 1):
+        if levels[index] != levels[index + 1]:
+            middle = 0.5 * (times[index] + times[index + 1])
+            (rising if levels[index + 1] > levels[index] else falling).append(middle)
+    return rising, falling
+
+
+def test_fixed_clock_captures_against_the_p2_edges():
+    rise, fall, period = pulse_edges("vp2")
+    p1e_fall, _, _ = pulse_edges("vp1e")
+    p1_fall, p1_rise, _ = pulse_edges("vp1")
+    assert (rise, fall, period) == pytest.approx((250e-9, 495e-9, 500e-9), abs=1e-15)
+    for k in range(16):
+        assert clock.p2_fall(k) == pytest.approx(k * period + fall, abs=1e-15)
+        assert clock.end_of_hold(k) == pytest.approx(k * period + fall - 2e-9, abs=1e-15)
+        assert clock.mid_hold(k) == pytest.approx(k * period + (rise + fall) / 2, abs=1e-15)
+        assert clock.sampled(k) == pytest.approx(k * period + p1e_fall - 1e-9, abs=1e-15)
+        assert k * period < clock.in_track(k) < clock.end_of_track(k) < k * period + p1_fall
+    assert p1_rise == pytest.approx(period)
+
+
+def test_trim_sweep_captures_against_its_p2_edges():
+    sweep = Sweep()
+    rising, falling = pwl_edges(sweep.clocks()["p2"])
+    _, p1_falling = pwl_edges(sweep.clocks()["p1"])
+    schedule = sweep.schedule
+    assert len(rising) == len(falling) == len(schedule) == 16
+    for index, (rise, fall) in enumerate(zip(rising, falling)):
+        assert fall - rise == pytest.approx(LONG_HOLD, abs=1e-12)
+        assert schedule.capture_mid(index) == pytest.approx(rise + 122.5e-9, abs=1e-12)
+        assert schedule.capture_end(index) == pytest.approx(rise + 243e-9, abs=1e-12)
+        assert schedule.settled(index) == pytest.approx(fall - 2e-9, abs=1e-12)
+        assert schedule.p2_fall(index) == pytest.approx(fall, abs=1e-12)
+        assert rise - p1_falling[index] == pytest.approx(5e-9, abs=1e-12)
+        if index:
+            # every period keeps its normal track of 245 ns after p2 falls 5 ns before it
+            assert p1_falling[index] - falling[index - 1] == pytest.approx(250e-9, abs=1e-12)
+
+
+def test_a_normal_schedule_matches_the_fixed_clock():
+    schedule = HoldSchedule([clock.HOLD] * 4)
+    for k in range(4):
+        assert schedule.capture_end(k) == pytest.approx(clock.end_of_hold(k), abs=1e-15)
+        assert schedule.settled(k) == pytest.approx(clock.end_of_hold(k), abs=1e-15)
+        assert schedule.capture_mid(k) == pytest.approx(clock.mid_hold(k), abs=1e-15)
+    with pytest.raises(ValueError):
+        HoldSchedule([clock.HOLD, 100e-9])
+    with pytest.raises(ValueError):
+        HoldSchedule([])
+
+
+def test_wakeup_captures_against_its_p2_edges():
+    end = 3e-6
+    rising, falling = pwl_edges(wakeup_bench.pwl_clock(clock.P2_RISE, clock.P2_FALL, end))
+    for k, (rise, fall) in enumerate(zip(rising, falling)):
+        assert rise == pytest.approx(wakeup_bench.CLOCK_START + clock.end_of_hold(k) - 243e-9, abs=1e-12)
+        assert fall == pytest.approx(wakeup_bench.CLOCK_START + clock.end_of_hold(k) + 2e-9, abs=1e-12)
+
+
+def test_wakeup_leaks_against_the_first_sample():
+    def level(text):
+        return float(eval(text.strip("{}"), {"vdd": 1.2}))
+
+    outputs = level(wakeup_bench.LEAKED["v(outp)"]) - level(wakeup_bench.LEAKED["v(outn)"])
+    plates = level(wakeup_bench.LEAKED["v(xdut.xcmfb.plate_p)"]) - level(wakeup_bench.LEAKED["v(xdut.xcmfb.plate_n)"])
+    assert outputs * wakeup_bench.SAMPLE < 0
+    assert plates * wakeup_bench.SAMPLE < 0
+    assert abs(outputs) > 1.0 and abs(plates) > 1.0
+
+
+# NOISE
+def test_track_and_hold_noise_add_as_powers():
+    assert sampled_and_hold_rms(3e-6, 4e-6) == pytest.approx(5e-6)
+    assert sampled_and_hold_rms(4e-6, 3e-6) == pytest.approx(5e-6)
+    assert sampled_and_hold_rms(74.8e-6, 286.4e-6) == pytest.approx(296.0e-6, abs=0.05e-6)
+    assert sampled_and_hold_rms(0.0, 2e-6) == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("track, hold", [(None, 1e-6), (float("nan"), 1e-6), (1e-6, -1e-6), ("1e-6", [1e-6, 2e-6])])
+def test_noise_sum_rejects_a_missing_part(track, hold):
+    with pytest.raises(WaveformError):
+        sampled_and_hold_rms(track, hold)

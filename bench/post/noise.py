@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.noise import integrate_rms
+from measure.noise import integrate_rms, sampled_and_hold_rms
 from measure.waveform import read_wrdata
 
 
@@ -14,8 +14,7 @@ def main():
         freq, vectors = read_wrdata(folder / f"{name}_noise.txt", ["onoise_spectrum"])
         parts[name] = integrate_rms(np.real(freq), np.real(vectors["onoise_spectrum"]))
         print(f"{name}_uv = {parts[name] * 1e6:.3f}")
-    # the sampled charge and the hold-phase noise are independent, so their powers add
-    print(f"output_uv = {np.hypot(parts['track'], parts['hold']) * 1e6:.3f}")
+    print(f"output_uv = {sampled_and_hold_rms(parts['track'], parts['hold']) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

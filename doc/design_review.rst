@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the run recorded in doc/results.md.
+The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the run recorded in doc/results.md. That run measured settling against a long hold in a second transient and wake-up against the last hold of the same run. Rows 1, 8 and R4 name the benches as they now stand, and doc/results.md gives their figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - After a sleep of 100 us or more the outputs have leaked toward the rails while cmc is parked, and a CMFB that keeps its working charge in capacitors needs several holds to recover it.
      - high
      - The CMFB capacitors are rewritten across vcmo and cmref in every track and cmc is held at cmref, while rst switches the outputs to vcmo. Nothing has to survive a sleep.
-     - wakeup bench, released from outputs and CMFB plates set near opposite rails and top plates at ground
+     - wakeup bench, released from outputs and CMFB plates set near opposite rails, against the sign of the first sample, and top plates at ground, and compared with a run of the same code that never slept
      - Worst wake-up 0.76 us at tt, 0.77 us at slow and 0.76 us at fast against 2 us, equal at every code at the worst phase.
    * - 2
      - At fast, 1.32 V and 85 C, the floating class-AB pairs, the replica and every static driver each hold the full supply across one off device, well past 100 nA in total.
@@ -100,6 +100,6 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
    * - R4
      - Four release phases can miss the phase at which the first good hold slips by one period, which is where the wake-up is longest.
      - medium
-     - The wakeup bench brackets the slip between the four phases and bisects it four times, then reports the wake time just past it, at every code.
+     - The wakeup bench brackets every phase at which the first good hold moves later, from four release phases at code 4, and bisects each to 8 ns. The other codes start from those brackets and bisect again only where their own step lies elsewhere.
      - wakeup row
      - The slip lies near 234 ns after a p1 edge at tt and fast and near 227 ns at slow. The wake-up just past it is 0.76 to 0.77 us, against 0.74 us at the worst of the four fixed phases.

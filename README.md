@@ -60,6 +60,8 @@ Every figure below is from the schematic (transistors, cap_cmim and kit resistor
 
 The planted fault (the bias start-up device disconnected) is caught by the bias_startup row. signoff/pending lists what is open.
 
+The settling and wakeup rows have been measured differently since that run. Settling is now read against a long hold of the same sample in the same transient, and wake-up against a run of the same code that never slept. At tt, from `signoff sim`, settling reads 0.0026 mV and wakeup 1.25 us, and doc/results.md gives the details. The other corners and the mismatch samples have not been run with these benches.
+
 ## Use
 
 | Command | What it does |
@@ -76,9 +78,9 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 | Folder | Contents |
 |---|---|
 | circuit/ | one subcircuit a file: bias, folded_cascode, class_ab_output, miller_trim, cmfb, flip_around, phase_drivers, the amplifier core and the sample_hold top |
-| bench/ | ngspice decks of the rows, command benches (trim, wakeup) and the post scripts that measure their output |
+| bench/ | ngspice decks of the rows, the command benches (trim.py, wakeup.py) and the post scripts that read the decks' output |
 | bench/devices/, bench/blocks/ | device and block benches run outside CI |
-| measure/ | measurement code of the benches |
+| measure/ | the arithmetic of every figure that the benches print |
 | trim/ | the production trim procedure (procedure.py) and its SAR model (sar.py) |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the configuration, the committed copy of the locked limits and the pending list |

@@ -61,3 +61,10 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 - Cause: the folding sinks and the tail sit at much lower drain voltages (0.19 V and 0.26 V at slow) than the diodes they copy, so the branch current, the difference of the two, grows at slow.
 - Effect: the damping at slow falls to about 0.4. Every row is still met there, but with mismatch at slow the trim procedure fails on 2 of 8 samples (`signoff sim signoff/sample_hold.toml trim --corner slow`, the directions picked codes 4 and 1), because every code rings at mid-hold. This stays on signoff/pending.
 - Next step: copy the drain voltages of the sinks and the tail into their reference diodes, or set the branch current with its own cascoded mirror, so that the replica ratio holds at every corner.
+
+## Plates of unselected trim units float
+
+- What was seen: in the trim sweep at tt, code 0, the first code after the operating point, is 0.37 mV off its own 3 us hold at the end of hold, with a tail of about 1 us, and code 1 is 0.022 mV off, against 0.003 mV for codes 4 to 7. With code 7 first and code 0 after it (a four-hold run with 4 us holds at tt, not kept), code 0 is 0.003 mV off. A wake-up reference run at code 4, started from its operating point with the clocks running, holds 699.41, 699.61 and 699.71 mV in its first three holds and 699.83 mV in its tenth.
+- Cause: the plate of a trim unit whose bit is off (plate0_p in miller_trim, for example) floats between its capacitor and the off switch. The operating point leaves it at 0.15 V. A hold that takes its output 0.4 V down takes the plate to -0.27 V, 0.27 V below the gate of its switch, which then conducts weakly and charges the plate by about 75 mV in the first such hold. The output sees that charge as a tail near 1 us. Every later hold pumps less, so the held value creeps for several periods (a four-hold run of code 0 with 2 us holds at tt, not kept).
+- Effect: the first codes of the trim sweep and the first holds after a release carry this charging. The wake-up bench takes its reference from the last three holds of a ten-hold run for that reason. At codes 0 to 4, a release too late for the first hold after it also leaves the next hold about 0.4 mV low, so the wake-up at tt is 1.25 us there against 0.77 us at codes 5 to 7.
+- Next step: tie the plate of an unselected unit to the switch side through a second switch on the inverted bit, in circuit/make_miller_trim.py.

@@ -37,7 +37,7 @@ model_agreement and thd wait for the model. The planted fault bias_startup_open 
 | slow | 6 | 0.161, 0.105, 0.060, 0.050, 0.009, 0.009, 0.011, 0.013 | 5, 9, 3, 4, 8, 5, 3, 13 |
 | fast | 4 | 0.397, 0.214, 0.130, 0.067, 0.091, 0.030, 0.008, 0.035 | 1, 0, 0, 0, 0, 0, 0, 0 |
 
-The error at each code is taken against the long hold at the chosen code, since the settled value does not depend on Cc. The unity-gain frequency of the loop at the chosen code is 18.5, 13.9 and 19.8 MHz.
+In this run the error at each code was taken against a long hold at the chosen code in a second transient. The unity-gain frequency of the loop at the chosen code is 18.5, 13.9 and 19.8 MHz.
 
 ## Other figures
 
@@ -50,3 +50,31 @@ The error at each code is taken against the long hold at the chosen code, since 
 | bias line settled after release, one-period average (us) | 0.53 | 0.57 | 0.54 |
 | sampled track noise and hold noise (uV) | 74.8 and 286.4 | 68.1 and 251.0 | 85.9 and 344.8 |
 | bias current (uA), bench/startup.cir | 2.00 | 1.75 | 2.56 |
+
+## Settling and wake-up against their own references, typical corner
+
+The settling and wake-up measurements have changed since the run above. The trim bench now reads the end of hold and the settled value in the same hold of one transient, every hold being 3 us long, and fails where a long hold still moves by 0.02 mV over its last 0.5 us. The wake-up bench compares every held value with the last holds of a ten-hold run of the same code that never slept, starts from outputs leaked against the first sample, and searches the release phase at every code. These figures come from `signoff sim signoff/sample_hold.toml BENCH --corner tt` (with `--samples 0` for trim and gain), on the schematic. Slow, fast and the mismatch samples have not been run with the new benches.
+
+| Row | Limit | tt | Before |
+|---|---|---|---|
+| settling (code 4) | at most 0.4 mV | 0.0026 | 0.0282 |
+| settling_untrimmed | at most 0.4 mV | 0.0026 | 0.0282 |
+| phase_margin | at least 50 deg | 64.94 | 64.94 |
+| wakeup | at most 2 us | 1.2508 | 0.7586 |
+| gain_error | at most 0.15 % | 0.0396 | 0.0396 |
+| function_typical, function | at most 1.5 mV | 0.1993 | 0.1993 |
+| noise (stretch) | at most 150 uV | 295.97 | 295.97 |
+| capture_steady (own) | at most 0.1 mV | 0.0002 | 0.0002 |
+| drive_reset (own) | at most 10 mV | 1.034 | 1.034 |
+
+| Figure at tt | Codes 0 to 7 |
+|---|---|
+| end-of-hold error against its own long hold (mV) | 0.3728, 0.0218, 0.0071, 0.0049, 0.0026, 0.0025, 0.0025, 0.0025 |
+| mid-hold error, worse direction (LSB) | 1, 1, 0, 0, 0, 0, 0, 0 |
+| largest move over the last 0.5 us of a long hold (mV) | 0.010, at code 0 |
+| wake-up at its own worst release phase (us) | 1.2508 at codes 0 to 4 (242.2 ns), 0.7742 at codes 5 and 6 (218.8 ns), 0.7664 at code 7 (226.6 ns) |
+| wake-up at release phases 0, 125, 250, 375 ns, code 4 (us) | 0.493, 0.368, 1.243, 1.118 |
+| gain error (%) | 0.0396, 0.0337, 0.0280, 0.0272, 0.0190, 0.0189, 0.0189, 0.0189 |
+
+The settling figure fell by 0.025 mV because it no longer carries the difference between two transients. The code 0 error and the longer wake-up at codes 0 to 4 both come from the floating plates of unselected trim units (doc/notes-amplifier.md). The trim bench chose code 4 and the output moved by 5.72 mV in the 2 ns after p2 fell.
+

@@ -26,9 +26,26 @@ The halving was then run on the finished circuit with `signoff sim signoff/sampl
 
 No figure moves by more than 0.05 mV, so 5e-4 resolves the rows.
 
+## Time step of the wake-up bench
+
+The wake-up bench compares held values with a tolerance of 0.4 mV, so its transients run with a largest step of 0.5 ns where every other transient keeps 0.2 ns. Both were compared at tt and code 4 on a reference run of ten holds and on a release 240 ns into the period:
+
+| Run | 0.2 ns | 0.5 ns | 1 ns |
+|---|---|---|---|
+| reference run, 5.1 us, wall time | 66 s | 35 s | 25 s |
+| reference run, held values of holds 1 to 9 | 699.608 to 699.828 mV | within 0.004 mV of 0.2 ns | within 0.003 mV of 0.2 ns |
+| release at 240 ns, 2.7 us, wall time | 38 s | 24 s | |
+| release at 240 ns, held values of holds 1 to 4 | 699.421 to 699.767 mV | within 0.001 mV of 0.2 ns | |
+| release at 240 ns, bias line settled | 0.56 us | 0.56 us | |
+
+The machine was shared during these runs, so the times are upper bounds.
+
 ## CPU time
 
-signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. The longest single bench is the wake-up search, which runs up to 15 transients of 2.9 us in sequence at each corner. The trim bench at each corner and each of the 8 mismatch samples runs one 8 us sweep, the long holds and two AC runs.
+signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.
+
+- The trim bench runs one transient of 16 holds of 3 us each (52 us) and two AC runs, at each corner and for each of the 8 mismatch samples at tt and at slow.
+- The wake-up bench runs, for each of the 8 codes, a reference run of 5.1 us and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. At tt this came to 47 transients.
 
 | Run | Wall time |
 |---|---|
@@ -36,5 +53,7 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 | `signoff run` while two other simulations shared the machine | 1594 s |
 | `.ci/run` on a clean clone with an empty HOME, final circuit | 940 s |
 | the same after the command benches shared their deck helpers (identical decks) | 1040 s |
+| `signoff sim signoff/sample_hold.toml trim --corner tt --samples 0`, long holds of 3 us, shared machine | 586 s |
+| `signoff sim signoff/sample_hold.toml wakeup --corner tt`, 47 transients, shared machine | 994 s |
 
-CI stays within its 30 minute aim. The mismatch rows add 16 runs at tt, and the wake-up search is the longest single bench.
+The whole runs above predate the long holds of the trim bench and the reference runs of the wake-up bench. The trim bench now simulates 52 us where it simulated an 8 us sweep and 5 to 10 us of long holds, and it runs 19 times in a whole run. The wake-up bench took 640 s at tt in its earlier form (15 transients of 2.9 us, same machine). A whole run is therefore expected to exceed the 30 minute aim of CI. None has been made with these benches yet.

@@ -13,7 +13,7 @@ all: typical
 # every bench once at the typical corner, then the table of rows
 typical: $(VENV)/done
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt > build/typical.$$bench.log 2>&1 \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
 			|| { tail -20 build/typical.$$bench.log; exit 1; }; \
 		grep -E '^row ' build/typical.$$bench.log; \
 	done

@@ -4,9 +4,6 @@
 * through Cs and the input pair included. The probe follows the double injection of Middlebrook:
 * a series voltage in one run and a shunt current in the other, each of phase nphase on the n side.
 .param vinject=1 iinject=0 track=0 vdiff=0
-* kdiv is no longer read. It stays declared because the noise deck and the trim bench still set it,
-* and alterparam stops the run on a parameter that does not exist.
-.param kdiv=0.5
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xcdec_vdd vdd 0 cap_cmim w=81.6u l=81.6u

@@ -21,10 +21,6 @@ setplot noise1
 wrdata track_noise.txt onoise_spectrum
 alterparam track = 0
 reset
-op
-let divider = v(cmref)/v(vcmo)
-alterparam kdiv = $&divider
-reset
 noise v(outp,outn) vnoise dec 20 100k 10g
 setplot noise3
 wrdata hold_noise.txt onoise_spectrum

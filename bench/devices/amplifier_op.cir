@@ -12,10 +12,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 op
-let divider = v(cmref)/v(vcmo)
-alterparam kdiv = $&divider
-reset
-op
 let gm1 = 1e6*@n.xamp.xfirst.xinp.nsg13_lv_pmos[gm]
 let gm2 = 1e6*(@n.xamp.xoutput.xop_p.nsg13_lv_pmos[gm] + @n.xamp.xoutput.xon_p.nsg13_lv_nmos[gm])
 let iq = 1e6*@n.xamp.xoutput.xon_p.nsg13_lv_nmos[ids]

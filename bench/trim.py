@@ -13,7 +13,7 @@ from measure.waveform import read_wrdata
 from trim.procedure import DEFAULT_CODE, TRIM_CODES, TrimError, choose_code, format_report, write_captures
 
 STEP = 0.8              # full-scale step, volts differential
-LONG_HOLD = 3e-6
+LONG_HOLD = 1.2e-6     # every tail left ends well inside it, and the bench checks its last 0.5 us
 EDGE = 0.5e-9
 
 

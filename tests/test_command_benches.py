@@ -9,7 +9,7 @@ from measure import clock, settling
 from measure.loop import phase_margin
 from trim import sar
 
-FAST, SLOW = 30e-9, 200e-9          # time constants of the synthetic holds
+FAST, SLOW = 30e-9, 100e-9          # time constants of the synthetic holds
 PERIOD = clock.PERIOD
 
 

@@ -39,9 +39,10 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 
 ## Hold-phase noise above the stretch limit
 
-- What was seen: the noise bench gives about 74 uV sampled in track, close to the 2kT/Cs of 1.5 pF, and near 300 uV from the hold phase, against the 150 uV stretch limit (tt, with stand-in bias currents).
-- Cause: the 6 um input pair (chosen for phase margin) has about 21 nV per root hertz of input noise, and the closed-loop bandwidth of about 30 MHz integrates it. Most of the power lies between 10 and 100 MHz.
-- Status: the noise row is a stretch row and stays unmet. A larger input pair with more Miller capacitance, or a lower loop bandwidth at the cost of settling margin, would be the next attempt.
+- What is seen: the noise bench gives 74.8 uV sampled in track, close to the 2kT/Cs of 1.5 pF, and 275.5 uV from the hold phase at tt, 285.5 uV in all, against the 150 uV stretch limit (`signoff sim signoff/sample_hold.toml noise --corner tt`, .noise estimate on the schematic after the track-state change).
+- Density: the hold-phase output density is flat at 35 nV per root hertz from 3 to 30 MHz, which with beta near 1 is the input-referred density of the amplifier. An earlier version of this note gave 21 nV, read from a stand-in bench, and that figure was wrong. Three quarters of the power lies between 10 and 100 MHz, and the noise bandwidth at 35 nV is 62 MHz (read from the same run's hold_noise.txt).
+- Analysis: the hold-phase power goes as kT (1 + eta) / Cc at a fixed unity-gain frequency gm1/Cc, because the noise bandwidth grows with gm1 as fast as the density falls. Reaching 150 uV in all needs the hold part near 130 uV, a quarter of today's power, so Cc near 4 to 5 pF and gm1 near 600 to 700 uS at the same damping and slew rate. The tail and sinks then grow fourfold, about 110 uA more at tt, which passes the 250 uA row with the 134 uA that the macro draws now.
+- Decision: the first stage keeps its size. Doubling gm1 and Cc would bring the hold part near 195 uV and the total near 210 uV, still above the stretch limit, for about 45 uA more at tt, a Miller bank twice the area to draw, and twice the input-pair capacitance on the top plates. The supply-current row, which gates, would lose 45 of its 116 uA of margin for a row that gates nothing. The noise row stays a printed stretch row.
 
 ## The loop sweep started above the dominant pole at slow
 
@@ -60,11 +61,47 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 - What was seen: the output stage carries 20 uA a side at tt, 10 uA at slow and 35 uA at fast (bench/devices/amplifier_op.cir). At slow the floating pair carries 10.3 uA, against 8 uA by design, and splits it 3.2 uA (pmos) to 7.1 uA (nmos), so the low drive node sits 46 mV below vlref and the output nmos runs at half its current.
 - Cause: the folding sinks and the tail sit at much lower drain voltages (0.19 V and 0.26 V at slow) than the diodes they copy, so the branch current, the difference of the two, grows at slow.
 - Effect: the damping at slow falls to about 0.4. Every row is still met there, but with mismatch at slow the trim procedure fails on 2 of 8 samples (`signoff sim signoff/sample_hold.toml trim --corner slow`, the directions picked codes 4 and 1), because every code rings at mid-hold. This stays on signoff/pending.
-- Next step: copy the drain voltages of the sinks and the tail into their reference diodes, or set the branch current with its own cascoded mirror, so that the replica ratio holds at every corner.
+- Fix: the sink reference is a low-voltage cascode whose reference device sits at the folding-node voltage, the pmos reference carries a copy of the tail's sleep switch, and every mirror uses the finger width of its reference (doc/track-state.md). The branch now matches four times the replica current within 3 % at tt, slow and fast, the quiescent current is 19.9 uA at slow against 27.2 uA at tt, and with mismatch at slow every sample trims and settles (`signoff sim signoff/sample_hold.toml trim --corner slow`, worst sample 0.0092 mV).
 
 ## Plates of unselected trim units float
 
 - What was seen: in the trim sweep at tt, code 0, the first code after the operating point, is 0.37 mV off its own 3 us hold at the end of hold, with a tail of about 1 us, and code 1 is 0.022 mV off, against 0.003 mV for codes 4 to 7. With code 7 first and code 0 after it (a four-hold run with 4 us holds at tt, not kept), code 0 is 0.003 mV off. A wake-up reference run at code 4, started from its operating point with the clocks running, holds 699.41, 699.61 and 699.71 mV in its first three holds and 699.83 mV in its tenth.
 - Cause: the plate of a trim unit whose bit is off (plate0_p in miller_trim, for example) floats between its capacitor and the off switch. The operating point leaves it at 0.15 V. A hold that takes its output 0.4 V down takes the plate to -0.27 V, 0.27 V below the gate of its switch, which then conducts weakly and charges the plate by about 75 mV in the first such hold. The output sees that charge as a tail near 1 us. Every later hold pumps less, so the held value creeps for several periods (a four-hold run of code 0 with 2 us holds at tt, not kept).
 - Effect: the first codes of the trim sweep and the first holds after a release carry this charging. The wake-up bench takes its reference from the last three holds of a ten-hold run for that reason. At codes 0 to 4, a release too late for the first hold after it also leaves the next hold about 0.4 mV low, so the wake-up at tt is 1.25 us there against 0.77 us at codes 5 to 7.
-- Next step: tie the plate of an unselected unit to the switch side through a second switch on the inverted bit, in circuit/make_miller_trim.py.
+- Fix: an unselected unit now has its plate parked at its own output by a transmission gate on the bit and its complement, so no charge sits across it (circuit/make_miller_trim.py). Repeated holds of the same +0.7 V sample at code 0 and tt then agree within 0.1 uV from the first hold on, where they crept by 0.37 mV over seven periods before (hand-run transient of eight holds, not kept). At slow every code settles within 0.004 mV of its own long hold (`signoff sim signoff/sample_hold.toml trim --corner slow`).
+
+## Open-loop track state drew 13 to 40 uA from vcmo
+
+- What failed: with the drive nodes tied to the replica voltages in track and the outputs to vcmo, the first balancing of the branch (matched references, copied switch drops, 8 uA replica branches) still left 13 uA at tt and up to 40 uA at fast flowing from the output stage into vcmo (hand-run operating points of the whole circuit in track, not kept).
+- Cause: the output devices sit at vdd/2 on their drains in track and their replicas at their own gate voltage. At these densities drain-induced barrier lowering moves an nmos current by 17 % for 0.25 V of drain voltage even at 1 um, and the current into vcmo is about six times any branch imbalance on top of that.
+- Fix: the common-mode loop stays closed in track through a second CMFB capacitor set, and the reset is differential only (doc/track-state.md). The vcmo current in track is now below 0.003 uA and the held common mode within 4.3 mV of vcmo at every corner (quiescent bench).
+
+## A 28 um sink of 4 um fingers ran 10 % above its 2 um reference
+
+- What failed: the first balanced branch gave 30.4 uA in each folding sink at tt against 27.6 uA expected, although its drain sat at the same voltage as the reference drain.
+- Cause: the kit's narrow-width effect. At equal gate voltage a 4 um finger carries more current per micron than a single 2 um finger.
+- Fix: every mirror now has the finger width of its reference. The sink is 14 fingers of 2 um and carries 27.4 uA.
+
+## The common-mode device ran 25 % high
+
+- What failed: xcm carried 5.0 uA at cmc = cmref against 4 uA by design at tt, 13 % high at slow and 32 % at fast.
+- Cause: its drain sat near 0.7 V against 0.3 V in the cmref diode, and drain-induced barrier lowering at that density is large.
+- Fix: a cascode on vfn holds the drain of xcm near 0.35 V. The imbalance left for the loop to correct is then small enough that the held common mode is within 4.3 mV of vcmo.
+
+## The common-mode loop fell to 32 degrees with the whole top current on cmc
+
+- What failed: once the whole 16 uA top current of each branch followed cmc through a 4 to 1 mirror, the common-mode margin at code 4 and tt fell from 88 to 31.6 degrees (`signoff sim signoff/sample_hold.toml cmloop --corner tt`).
+- Cause: the loop transconductance rose fourfold, and the mirror pole, with 72 um2 of gate on cmd, fell to about 30 MHz.
+- Fix: a 1.8 pF capacitor from cmc to ground divides the sensed common mode by about seven, and the mirror devices are 0.5 um long. The worst code (code 0) now has 66.1 degrees at tt, 61.2 at slow and 70.1 at fast.
+
+## The operating point failed with cmc floating
+
+- What failed: in the first trim run at slow with the two capacitor sets, 2 of 8 mismatch samples stopped with "Transient op failed, timestep too small".
+- Cause: in track cmc reaches only set A, whose charge has no DC path, so the operating point had no level for cmc and found the outputs near a rail.
+- Fix: a pmos held just below threshold joins set A's top plate to cmref (2 to 150 Mohm over the corners), and every bench that starts awake holds set A's plates at vcmo in the operating point (bench/awake.inc). Without the second part the first track started at a rail and the first hold ended 15 to 42 mV off in common mode.
+
+## The loop bench sat 110 mV above vcmo at fast
+
+- What was seen: with the hold network's 1 G paths, cmloop at fast put the outputs at 0.77 V against 0.66 V for vcmo.
+- Cause: the off switches of the CMFB leak a few nA into cmc at 85 C, which outweighs a 1 G path.
+- Fix: the cmc path of the hold network is 20 Mohm a side. It still crosses over near 10 kHz, three decades below the loop crossover.

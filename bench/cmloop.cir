@@ -1,4 +1,4 @@
-lagless_sample_hold cmloop: common-mode loop gain in hold, every trim code
+lagless_sample_hold cmloop: common-mode loop gain in hold and in track, every trim code
 .include circuit/amplifier.spice
 .include bench/hold_network.inc
 .param nphase=0 trimbit0=0 trimbit1=0 trimbit2=1
@@ -12,14 +12,25 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* In hold the loop closes through set B, in track through set A with the outputs shorted to each
+* other and the top plates on vcmi.
+foreach phase 0 1
+if $phase = 0
+  set tag = hold
+else
+  set tag = track
+end
+alterparam track = $phase
+reset
+
 * OPERATING POINT OF THE AC RUNS
 op
 let output_cm = (v(outp)+v(outn))/2
 let input_cm = (v(inp)+v(inn))/2
-echo "output_cm_v = $&output_cm"
-echo "vcmo_v = $&v(vcmo)"
-echo "input_cm_v = $&input_cm"
-echo "vcmi_v = $&v(vcmi)"
+echo "{$tag}_output_cm_v = $&output_cm"
+echo "{$tag}_vcmo_v = $&v(vcmo)"
+echo "{$tag}_input_cm_v = $&input_cm"
+echo "{$tag}_vcmi_v = $&v(vcmi)"
 
 * LOOP GAIN AT EACH CODE
 foreach code 0 1 2 3 4 5 6 7
@@ -34,13 +45,14 @@ foreach code 0 1 2 3 4 5 6 7
   reset
   ac dec 20 10 2g
   let tv = -(v(aoutp)+v(aoutn))/(v(outp)+v(outn))
-  wrdata tv_$code tv
+  wrdata tv_{$tag}_{$code} tv
   alterparam vinject = 0
   alterparam iinject = 1
   reset
   ac dec 20 10 2g
   let ti = (i(vx_p)+i(vx_n))/(i(vy_p)+i(vy_n))
-  wrdata ti_$code ti
+  wrdata ti_{$tag}_{$code} ti
+end
 end
 .endc
 .end

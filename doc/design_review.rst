@@ -88,9 +88,9 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
    * - R2
      - In track the drive nodes are shorted side to side but nothing sets their common mode, so they drift to a rail and the hold starts from there.
      - high
-     - rst switches tie the high nodes to the pmos-gate voltage of the replica (vhref) and the low nodes to its nmos-gate voltage (vlref).
-     - own row drive_reset
-     - Drive nodes within 1.0 mV at tt, 3.4 mV at slow and 0.6 mV at fast of their replica voltages at the end of track. The case held: with only the side-to-side shorts, a hand-run copy of the function bench at tt (not kept) left the high nodes at 0.14 V in track, against 0.73 V for vhref.
+     - First fixed by tying the drive nodes to the replica voltages in track. That fix loaded the replicas and dragged vcmo (case L0), and it is replaced: the common-mode loop now stays closed in track through CMFB set A, so the side-to-side shorts are enough (doc/track-state.md).
+     - own row drive_reset (drive nodes against the replica voltages at the end of track), quiescent bench rows
+     - The case held: with only the side-to-side shorts and no loop in track, a hand-run copy of the function bench at tt (not kept) left the high nodes at 0.14 V in track, against 0.73 V for vhref. With the loop closed in track see L0.
    * - R3
      - Once p2 falls the loop is open and the outputs move, so a SAR that samples on the falling edge of p2 takes a moved value.
      - high
@@ -103,3 +103,81 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - The wakeup bench brackets every phase at which the first good hold moves later, from four release phases at code 4, and bisects each to 8 ns. The other codes start from those brackets and bisect again only where their own step lies elsewhere.
      - wakeup row
      - The slip lies near 234 ns after a p1 edge at tt and fast and near 227 ns at slow. The wake-up just past it is 0.76 to 0.77 us, against 0.74 us at the worst of the four fixed phases.
+   * - L0
+     - The output stage is not quiet in track. The drive nodes were tied to the replica voltages, and the branch imbalance went into the 2 uA replica chains: vlref sat at 0.19 V in track against 0.35 V in hold at tt, the output pmos pushed 29 uA a side into vcmo, and the held output common mode sat 90 mV above vcmo.
+     - high
+     - The common-mode loop stays closed in track through a second CMFB capacitor set, the outputs are shorted to each other and the drive nodes side to side, and nothing is tied to vcmo or to a replica (doc/track-state.md, reviewed separately, cases L13 to L18). An attempt at an exact open-loop track state came first and left 13 to 40 uA in vcmo (doc/notes-amplifier.md).
+     - own rows held_common_mode, vcmo_track_current, vcmi_track_current, vhref_track_hold and vlref_track_hold (quiescent bench) at every corner
+     - The case held: a hand-run transient of the landed circuit at tt (not kept) read vlref 0.190 V in track and 0.349 V in hold, 58 uA from vcmo in track and the held common mode 90 mV above vcmo. Now, from the quiescent bench: held common mode within 2.1, 4.3 and 0.9 mV of vcmo at tt, slow and fast, vcmo and vcmi currents in track below 0.01 uA, vhref and vlref within 0.13 mV from track to hold.
+   * - L1
+     - The wake-up search compared each held value with the last one of the same run, so outputs stuck at a rail read as settled at once.
+     - high
+     - Every held value is compared with the value that the same input and code hold in a run that never slept. The leaked start state has the sign opposite to the first sample, and a known-answer test with stuck outputs fails.
+     - wakeup row, tests/test_wakeup.py
+     - The case held: the old comparison gave 0 us for outputs stuck at 0 V or 1.1 V (test inputs in tests/test_wakeup.py). With both CMFB sets leaked as well (case L17) the wake-up is 1.26 us at tt (`signoff sim signoff/sample_hold.toml wakeup --corner tt`).
+   * - L2
+     - The release phase of the slip was searched at code 4 only, so a code that slips elsewhere was never seen at its own worst phase.
+     - medium
+     - Every code is bracketed and bisected at its own slip, and the worst over the codes is printed.
+     - wakeup row
+     - Every code slips at 234.4 ns after a p1 edge at tt and reads 1.26 us there.
+   * - L3
+     - Settling was taken from two transients with different histories, and the 2 us reference hold could not see a tail near 1 us.
+     - high
+     - Each of the 16 holds of the trim bench is a long hold, read at the SAR capture and at its own end, and the bench fails where the last 0.5 us of a long hold moves by 0.02 mV or more.
+     - settling, settling_mismatch and settling_untrimmed rows, tests/test_command_benches.py
+     - The case held: most of the 0.028 mV landed figure at tt was the difference between the two transients (0.0026 mV with the same circuit in one transient). The 1 us tail was the floating trim plates of L9. The long holds now drift by less than 0.0001 mV in their last 0.5 us at tt.
+   * - L4
+     - The arithmetic of the printed figures had no tests, and six deliberate slips in it left every test passing.
+     - medium
+     - The arithmetic moved into measure/ with known-answer tests (unequal values in both orders, a factor of 2, a sign slip, capture instants against the p2 edges, missing and garbled inputs). 21 deliberate slips, applied one at a time to a copy, each made a test fail.
+     - tests/test_settling.py, test_wakeup.py, test_post.py, test_command_benches.py
+     - The case held as stated. Every test passes on the product.
+   * - L5
+     - The AC benches sat where their 1 G DC dividers put them, not at the hold quiescent point (outputs at 0.854 V at fast, inputs at 0.43 V), the differential margin was taken at 0 V only and the common-mode margin at code 4 only.
+     - medium
+     - The DC paths give the top plates vcmi and cmc the output common mode less vcmo - cmref, with a 20 Mohm cmc path because the CMFB switches leak a few nA at fast. The trim bench takes the worst margin of 0 and +-0.8 V differential, and cmloop the worst of the 8 codes.
+     - phase_margin and cm_phase_margin rows
+     - At tt the differential margin is 58.98 degrees at 0 V and 59.21 at +-0.8 V. The common-mode margin is worst at code 0: 66.1, 61.2 and 70.1 degrees at tt, slow and fast.
+   * - L6
+     - The start-up bench judged the bias current against its own final value, with about 0.1 pF on the bias lines against 0.5 pF in the amplifier, so a bias settling fast to zero current would pass.
+     - high
+     - Each released copy is judged against a copy that starts from its operating point and never sleeps, and every copy drives an amplifier and a CMFB as its load. A copy that never reaches the band reads the whole window.
+     - bias_startup row, fault bias_startup_open
+     - 0.310, 0.299 and 0.323 us at tt, slow and fast. With the start-up device's drain net mistyped, the parked and pulsed copies never start and the row reads 1.70 us.
+   * - L7
+     - The output-stage quiescent current did not track: 10, 20 and 34 uA a side at slow, tt and fast, because the floating-pair branch current is the sink less half the tail, and the tail ran short by its uncopied switch drop while the sinks and the pmos replica sink sat at other drain voltages than their references.
+     - high
+     - Copied switch drop, low-voltage cascode sink reference, mirrors with their reference's finger width, floating-pair pmos in own wells at 0.25 uA/um, longer floating-pair nmos (doc/track-state.md).
+     - quiescent bench (iq_ua, printed), bench/devices/amplifier_op.cir
+     - The branch now matches four times the replica within 3 % at every corner, and with mismatch at slow every sample trims (settling_mismatch at slow, worst 0.0092 mV). The quiescent current is 19.9, 27.2 and 38.6 uA at slow, tt and fast, -27 % and +42 % from tt, which misses the aim of 25 %. The bias current itself moves -13 % and +28 % (it follows T/R, which keeps gm2/gm1 and so the damping constant), and the rest is drain-induced barrier lowering of the output nmos at vdd/2. Three attempts are recorded in doc/notes-amplifier.md. The phase margin stays 58.8 to 59.0 degrees over the corners, so the spread does not cost the rows.
+   * - L8
+     - The folding sinks carried 20 uA against a 24 uA tail, so a fully steered pair cut one cascode off and the Miller currents were 8 and 12 uA.
+     - medium
+     - Each sink carries 28 uA, the whole tail and 4 uA more, with a 16 uA branch.
+     - trim bench, settling at every code
+     - Every code settles within 0.004 mV of its own long hold at slow and within 0.002 mV at tt.
+   * - L9
+     - A slow settling component that no two-pole model predicts: 0.39 mV at code 0 and 0.21 mV at code 1 at tt, and mid-hold errors of 3 to 13 LSB at slow.
+     - high
+     - Traced to the plates of unselected trim units, which floated, leaked through their off switches as the output swung and gave the charge back over microseconds. They are now parked at their own output (doc/notes-amplifier.md).
+     - trim bench, error at every code
+     - Repeated holds of one sample at code 0 crept by 0.37 mV over seven periods before the fix and agree within 0.1 uV after it (hand-run transient, not kept). Code 0 now settles to 0.0003 mV at tt and 0.0013 mV at slow, and the mid-hold errors are 0 or 1 LSB at every code.
+   * - L10
+     - At the fast process, 85 C and 1.08 V the low drive node sat at 0.276 V, leaving the folding sink 0.104 V and the cascode 0.137 V, and the gain error there read 0.181 %.
+     - high
+     - The floating-pair and output nmos keep 1 um where 0.5 um lowered the low node at fast. The sink reference follows the sink drain, and the crossing is an own row.
+     - own row gain_error_low_supply (fast, vdd 1.08 V)
+     - The low node sits at 0.297 V there and the gain error is 0.1015 % against 0.15 % (`signoff sim signoff/sample_hold.toml gain --corner fast --at vdd=1.08`). With mismatch there, 2 of 8 samples read 0.155 % and 0.156 %, which no row holds (the mismatch rows run at tt).
+   * - L11
+     - The hold-phase noise is twice the stretch limit, with about 33 nV per root hertz input-referred against the 21 nV that the notes gave.
+     - low (stretch row)
+     - Analysis and decision in doc/notes-amplifier.md: 35 nV per root hertz, noise bandwidth 62 MHz, and 150 uV would need about four times gm1 and Cc and would pass the supply-current row. The first stage keeps its size.
+     - noise row (stretch)
+     - 285.5 uV at tt, not met, printed.
+   * - L12
+     - Asleep at fast, the cascode-bias sink xbcn_snk held the full supply across one off device and leaked 24.4 nA of 76.9 nA.
+     - medium
+     - Each cascode-bias branch stacks a sleep switch on its copy device. The powerdown bench prints the largest single path.
+     - power_down row
+     - 58.6 nA at fast, largest single path 5.7 nA.

@@ -19,10 +19,10 @@ def write_ratio(path, name, ratio):
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_code(folder, code, loop):
+def write_code(folder, code, loop, phase="hold"):
     # a huge current ratio makes the double injection return the voltage ratio itself
-    write_ratio(folder / f"tv_{code}", "tv", loop)
-    write_ratio(folder / f"ti_{code}", "ti", np.full(FREQ.shape, 1e12 + 0j))
+    write_ratio(folder / f"tv_{phase}_{code}", "tv", loop)
+    write_ratio(folder / f"ti_{phase}_{code}", "ti", np.full(FREQ.shape, 1e12 + 0j))
 
 
 def result(margin):
@@ -59,6 +59,7 @@ def run_post(folder, monkeypatch, capsys):
 def test_post_prints_the_worst_of_eight_codes(tmp_path, monkeypatch, capsys, weak):
     for code in post.CODES:
         write_code(tmp_path, code, two_pole(4e6 if code == weak else 3e7 + 1e6 * code))
+        write_code(tmp_path, code, two_pole(6e6 if code == 7 - weak else 3e7), "track")
     status, figures = run_post(tmp_path, monkeypatch, capsys)
     expected = phase_margin(FREQ, two_pole(4e6)).phase_margin_deg
     assert status == 0
@@ -67,16 +68,28 @@ def test_post_prints_the_worst_of_eight_codes(tmp_path, monkeypatch, capsys, wea
     assert all(f"phase_margin_deg_code{code}" in figures for code in post.CODES)
 
 
+def test_post_keeps_hold_and_track_apart(tmp_path, monkeypatch, capsys):
+    for code in post.CODES:
+        write_code(tmp_path, code, two_pole(3e7))
+        write_code(tmp_path, code, two_pole(5e6 if code == 2 else 3e7), "track")
+    status, figures = run_post(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert float(figures["phase_margin_deg"]) == pytest.approx(phase_margin(FREQ, two_pole(3e7)).phase_margin_deg, abs=0.01)
+    assert float(figures["track_phase_margin_deg"]) == pytest.approx(phase_margin(FREQ, two_pole(5e6)).phase_margin_deg, abs=0.01)
+    assert figures["track_worst_code"] == "2"
+
+
 @pytest.mark.parametrize("spoil", ["missing", "garbled", "frequencies"])
 def test_post_fails_on_a_bad_code_file(tmp_path, monkeypatch, capsys, spoil):
     for code in post.CODES:
         write_code(tmp_path, code, two_pole(3e7))
+        write_code(tmp_path, code, two_pole(3e7), "track")
     if spoil == "missing":
-        (tmp_path / "ti_7").unlink()
+        (tmp_path / "ti_track_7").unlink()
     elif spoil == "garbled":
-        (tmp_path / "tv_3").write_text(" frequency tv tv\n 1e1 abc 0\n")
+        (tmp_path / "tv_hold_3").write_text(" frequency tv tv\n 1e1 abc 0\n")
     else:
-        write_ratio(tmp_path / "ti_5", "ti", np.full(FREQ.shape, 1e12 + 0j)[:-1])
+        write_ratio(tmp_path / "ti_track_5", "ti", np.full(FREQ.shape, 1e12 + 0j)[:-1])
     status, figures = run_post(tmp_path, monkeypatch, capsys)
     assert status == 1 and "phase_margin_deg" not in figures
 

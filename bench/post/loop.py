@@ -8,11 +8,12 @@ from measure.loop import LoopError, double_injection, phase_margin
 from measure.waveform import read_wrdata
 
 CODES = range(8)
+PHASES = ("hold", "track")
 
 
-def code_margin(folder, code):
-    freq, voltage = read_wrdata(folder / f"tv_{code}", ["tv"])
-    freq_current, current = read_wrdata(folder / f"ti_{code}", ["ti"])
+def code_margin(folder, code, phase="hold"):
+    freq, voltage = read_wrdata(folder / f"tv_{phase}_{code}", ["tv"])
+    freq_current, current = read_wrdata(folder / f"ti_{phase}_{code}", ["ti"])
     if freq.shape != freq_current.shape or np.any(freq != freq_current):
         raise LoopError(f"code {code}: the two injection runs have different frequencies")
     return phase_margin(np.real(freq), double_injection(voltage["tv"], current["ti"]))
@@ -28,18 +29,21 @@ def worst_code(results):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        results = {code: code_margin(folder, code) for code in CODES}
+        results = {phase: {code: code_margin(folder, code, phase) for code in CODES} for phase in PHASES}
     except (OSError, ValueError) as problem:
         print(f"loop bench failed: {problem}", file=sys.stderr)
         return 1
 
-    worst = worst_code(results)
-    print(f"phase_margin_deg = {results[worst].phase_margin_deg:.2f}")
-    print(f"worst_code = {worst}")
-    print(f"unity_gain_mhz = {results[worst].unity_gain_hz / 1e6:.3f}")
-    print(f"dc_gain_db = {results[worst].dc_gain_db:.2f}")
-    for code in CODES:
-        print(f"phase_margin_deg_code{code} = {results[code].phase_margin_deg:.2f}")
+    # the hold figures keep their plain names, the track figures carry a prefix
+    for phase, margins in results.items():
+        prefix = "" if phase == "hold" else f"{phase}_"
+        worst = worst_code(margins)
+        print(f"{prefix}phase_margin_deg = {margins[worst].phase_margin_deg:.2f}")
+        print(f"{prefix}worst_code = {worst}")
+        print(f"{prefix}unity_gain_mhz = {margins[worst].unity_gain_hz / 1e6:.3f}")
+        print(f"{prefix}dc_gain_db = {margins[worst].dc_gain_db:.2f}")
+        for code in CODES:
+            print(f"{prefix}phase_margin_deg_code{code} = {margins[code].phase_margin_deg:.2f}")
     return 0
 
 

@@ -7,12 +7,12 @@ from measure.waveform import read_wrdata
 
 SAMPLES = 16
 DRIVE = ("high_p", "high_n", "low_p", "low_n")
-REFERENCE = ("vhref", "vhref", "vlref", "vlref")    # replica voltage of each drive node
+REFERENCE = ("xoutput.vhref", "xoutput.vhref", "xoutput.vlref", "xoutput.vlref")    # replica voltage of each drive node
 
 
 def main():
     path = Path(os.environ["SIGNOFF_DIR"]) / "function.txt"
-    names = ["v(outp,outn)", "v(sample)"] + [f"v(xdut.xamp.{node})" for node in DRIVE + ("vhref", "vlref")]
+    names = ["v(outp,outn)", "v(sample)"] + [f"v(xdut.xamp.{node})" for node in DRIVE + REFERENCE[1:3]]
     t, vectors = read_wrdata(path, names)
     out = vectors["v(outp,outn)"]
 

@@ -105,3 +105,12 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 - What was seen: with the hold network's 1 G paths, cmloop at fast put the outputs at 0.77 V against 0.66 V for vcmo.
 - Cause: the off switches of the CMFB leak a few nA into cmc at 85 C, which outweighs a 1 G path.
 - Fix: the cmc path of the hold network is 20 Mohm a side. It still crosses over near 10 kHz, three decades below the loop crossover.
+
+## Drive nodes 10 mV off their replicas at fast
+
+- What failed: after the track-state change the own row drive_reset reads 10.15 mV at fast against 10 mV (`signoff sim signoff/sample_hold.toml function --corner fast`). The low drive node sits 10.1 mV above vlref at fast and 7.4 mV below it at slow.
+- Cause: the drive nodes now sit at their hold quiescent voltages and are no longer tied to the replicas. The floating-pair nmos works with 0.2 V across it at slow and 0.7 V at fast, while its replica sits at its own gate voltage, so its drain-induced barrier lowering moves the low node with the corner.
+- Attempt 1: a 2 um output nmos with its replica gave 11.2 mV at fast and lowered the low node at the fast, low-supply crossing to 0.279 V (hand-run quiescent transients, not kept).
+- Attempt 2: a 4 um floating-pair nmos, 32 um wide, with its replica, gave 8.98 mV at fast, but the phase margin at slow fell from 58.8 to 50.1 degrees (`signoff sim signoff/sample_hold.toml trim --corner slow --samples 0`), because each high drive node is driven through the floating pair.
+- Attempt 3: 16 um by 4 um gave 8.0 mV and 51.1 degrees, and 16 um by 3 um gave 8.8 mV and 54.9 degrees (same benches).
+- Status: the floating-pair nmos stays 16 um by 2 um, with 58.8 degrees at slow. Every attempt that meets the row takes 4 to 9 degrees of phase margin at slow, which the drawn core needs for its parasitics and mismatch. The row stays unmet at fast with 10.15 mV, on signoff/pending. The quiescent rows, which show that the track state is the hold state, are met at every corner.

@@ -18,6 +18,12 @@ The common-mode loop now stays closed in both phases, and the reset is different
 
 After a sleep, set A is stale in the first track, so the first track can start from a wrong common mode. Set B is written in that track, so the first hold is correct. The wake-up bench starts from leaked outputs and plates, and covers this.
 
+## Common-mode loop
+
+The whole 16 uA top current of each branch comes from the common-mode mirror, so the loop can correct any branch imbalance and the held common mode stays within a few mV of vcmo. A cascode on vfn holds the drain of the common-mode device near the drain voltage of the cmref diode that it copies. A 1.8 pF capacitor on cmc divides the sensed common mode by about seven, which keeps the crossover near 7 MHz and the margin above 60 degrees in both phases at every code.
+
+In track cmc reaches only set A, whose charge has no DC path. A pmos held just below threshold joins set A's top plate to cmref through 2 to 150 Mohm, which gives the operating point a level and drains the set far slower than the half period in which it acts. Benches that start awake hold set A's plates at vcmo in the operating point, as a hold would have written them.
+
 ## First-stage currents
 
 The quiescent current of the class-AB stage follows the current of the floating pair, which is the folding-sink current less half the tail. That current must equal four times the replica current at every corner.
@@ -26,5 +32,6 @@ The quiescent current of the class-AB stage follows the current of the floating 
 - The pmos reference carries a copy of the tail's sleep switch at the same density, because the uncopied 11 mV drop ran the tail 15 % short.
 - Mirrors use the finger width of their reference device. A 28 um sink made of 4 um fingers ran 10 % above a 2 um reference at the same gate voltage.
 - The floating-pair pmos and its replica sit in their own wells, tied to their sources, at 0.25 uA/um, so the pmos replica sink keeps its drain above 0.15 V at slow.
-- The output nmos is 0.5 um long, which lifts the low drive node at the fast, hot, low-supply crossing where the folding stack had 0.1 V a device (case L10).
+- The floating-pair nmos is 2 um long, because its drain-source voltage swings from 0.2 V at slow to 0.7 V at fast while its replica sits at its own gate voltage. Longer devices hold the low node closer to vlref but cost phase margin at slow (doc/notes-amplifier.md).
+- The output nmos stays 1 um long. At 0.5 um the lower current density took back the threshold gained, and the low node at the fast, low-supply crossing fell from 0.297 V to 0.274 V (case L10).
 - The cascode-bias branches stack a sleep switch on the device whose gate is parked, so every sleep path has two off devices (case L12).

@@ -36,17 +36,22 @@ vinp_src vinp_src 0 {vdd/2+0.35}
 vinn_src vinn_src 0 {vdd/2-0.35}
 rinp vinp_src vinp 500
 rinn vinn_src vinn 500
-xfa vinp vinn inp inn outp outn vcmi vcmo p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd_sw 0 flip_around
+xfa vinp vinn inp inn outp outn vcmi p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd_sw 0 flip_around
 xcm outp outn vcmo cmref cmc p1_t p1_c p2_t p2_c pd_t pd_c vdd_sw 0 cmfb
 xload_p outp 0 cap_cmim w=36.5u l=36.5u
 xload_n outn 0 cap_cmim w=36.5u l=36.5u
+* The common-mode loop of the amplifier holds the outputs at vcmo, and nothing in the network does
+* since the outputs are only shorted to each other in track. These resistors stand in for it. They
+* draw from vcmo, not from the switch supply, so the sleep current is not moved.
+rcm_p outp vcmo 10meg
+rcm_n outn vcmo 10meg
 cin_p inp 0 50f     $ amplifier input pair, estimate
 cin_n inn 0 50f
 ccmc cmc 0 10f      $ amplifier CMFB device gate
 
 * cmref stands in for the bias block and is off in sleep like it.
 bref 0 cmref i = {2u}*(1 - v(pd)/{vdd})
-xref cmref cmref 0 0 sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xref cmref cmref 0 0 sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * LOADS OUTSIDE THE MACRO CELLS (ESTIMATES)
 crst_t rst_t 0 50f  $ amplifier reset switches, estimate

@@ -40,7 +40,7 @@ rinp vinp_src vinp 500
 rinn vinn_src vinn 500
 
 * SWITCH NETWORK AND LOADS
-xfa vinp vinn inp inn outp outn vcmi vcmo p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd 0 flip_around
+xfa vinp vinn inp inn outp outn vcmi p1_t p1_c p1e_t p1e_c p2_t p2_c rst_t rst_c vdd 0 flip_around
 xload_p outp 0 cap_cmim w=36.5u l=36.5u
 xload_n outn 0 cap_cmim w=36.5u l=36.5u
 

@@ -35,6 +35,10 @@ echo "ifn_ua = $&ifn"
 echo "iop_ua = $&iop"
 echo "vhref = $&v(xamp.xoutput.vhref)"
 echo "vlref = $&v(xamp.xoutput.vlref)"
+let high_offset = 1e3*(v(xamp.high_p) - v(xamp.xoutput.vhref))
+let low_offset = 1e3*(v(xamp.low_p) - v(xamp.xoutput.vlref))
+echo "high_offset_mv = $&high_offset"
+echo "low_offset_mv = $&low_offset"
 dc vshift -0.8 0.8 0.01
 let vout = v(aoutp)-v(aoutn)
 let vlow = v(xamp.low_p)-v(xamp.low_n)

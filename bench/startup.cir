@@ -4,12 +4,12 @@ lagless_sample_hold startup: bias start-up into the amplifier and CMFB, against 
 * CONSUMERS OF THE BIAS LINES
 * The amplifier and the CMFB as in track, the state that the running clock gives right after a
 * release. rst and p1 follow the pd lines, so they are low in sleep like the phase driver outputs.
-* The resistors to vcmo stand for the output reset switches.
+* The resistor between the outputs stands for the output reset switch, and set A of the CMFB
+* closes the common-mode loop as in track.
 .subckt consumers vdd pd pdb isnk_fc isrc_fc isnk_ab isrc_ab cmref vcmi vcmo
 xamp vcmi vcmi outp outn cmc pdb pd pd pdb 0 0 vdd isnk_fc isrc_fc isnk_ab isrc_ab vdd 0 amplifier
 xcmfb outp outn vcmo cmref cmc pdb pd 0 vdd pd pdb vdd 0 cmfb
-rresetp outp vcmo 2k
-rresetn outn vcmo 2k
+rreset outp outn 2k
 cw_cmc cmc 0 5f
 cw_cmref cmref 0 20f
 cw_isnk_fc isnk_fc 0 20f

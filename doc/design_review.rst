@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the run recorded in doc/results.md. That run measured settling against a long hold in a second transient and wake-up against the last hold of the same run. Rows 1, 8 and R4 name the benches as they now stand, and doc/results.md gives their figures at tt.
+The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). A review of the landed circuit added L0 to L12, and a separate reading of the track-state change (doc/track-state.md), by a reviewer who had only the specification, the plan and that note, added L13 to L18. Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the CI run of 2026-12-25 recorded in doc/results.md unless a row names another run. Rows 1 to 11 and R1 to R4 keep the results of the first whole circuit, from the run of 2026-12-24, where L0 to L18 do not supersede them.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - high
      - Every held value is compared with the value that the same input and code hold in a run that never slept. The leaked start state has the sign opposite to the first sample, and a known-answer test with stuck outputs fails.
      - wakeup row, tests/test_wakeup.py
-     - The case held: the old comparison gave 0 us for outputs stuck at 0 V or 1.1 V (test inputs in tests/test_wakeup.py). With both CMFB sets leaked as well (case L17) the wake-up is 1.26 us at tt (`signoff sim signoff/sample_hold.toml wakeup --corner tt`).
+     - The case held: the old comparison gave 0 us for outputs stuck at 0 V or 1.1 V (test inputs in tests/test_wakeup.py). With both CMFB sets leaked as well (case L17) the wake-up is 1.26, 1.49 and 1.25 us at tt, slow and fast.
    * - L2
      - The release phase of the slip was searched at code 4 only, so a code that slips elsewhere was never seen at its own worst phase.
      - medium
@@ -138,7 +138,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - medium
      - The DC paths give the top plates vcmi and cmc the output common mode less vcmo - cmref, with a 20 Mohm cmc path because the CMFB switches leak a few nA at fast. The trim bench takes the worst margin of 0 and +-0.8 V differential, and cmloop the worst of the 8 codes.
      - phase_margin and cm_phase_margin rows
-     - At tt the differential margin is 58.98 degrees at 0 V and 59.21 at +-0.8 V. The common-mode margin is worst at code 0: 66.1, 61.2 and 70.1 degrees at tt, slow and fast.
+     - At tt the differential margin is 58.98 degrees at 0 V and 59.21 at +-0.8 V. The common-mode margin is worst at code 0: 65.7, 60.8 and 69.4 degrees in hold and 67.9, 62.9 and 68.6 degrees in track at tt, slow and fast.
    * - L6
      - The start-up bench judged the bias current against its own final value, with about 0.1 pF on the bias lines against 0.5 pF in the amplifier, so a bias settling fast to zero current would pass.
      - high
@@ -162,11 +162,11 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - high
      - Traced to the plates of unselected trim units, which floated, leaked through their off switches as the output swung and gave the charge back over microseconds. They are now parked at their own output (doc/notes-amplifier.md).
      - trim bench, error at every code
-     - Repeated holds of one sample at code 0 crept by 0.37 mV over seven periods before the fix and agree within 0.1 uV after it (hand-run transient, not kept). Code 0 now settles to 0.0003 mV at tt and 0.0013 mV at slow, and the mid-hold errors are 0 or 1 LSB at every code.
+     - Repeated holds of one sample at code 0 crept by 0.37 mV over seven periods before the fix and agree within 0.1 uV after it (hand-run transient, not kept). Code 0 now settles to 0.0003 mV at tt and 0.0009 mV at slow, and the mid-hold errors are 0 or 1 LSB at every code.
    * - L10
      - At the fast process, 85 C and 1.08 V the low drive node sat at 0.276 V, leaving the folding sink 0.104 V and the cascode 0.137 V, and the gain error there read 0.181 %.
      - high
-     - The floating-pair and output nmos keep 1 um where 0.5 um lowered the low node at fast. The sink reference follows the sink drain, and the crossing is an own row.
+     - The output nmos keeps 1 um, since 0.5 um lowered the low node there to 0.274 V. The sink reference follows the sink drain, and the crossing is an own row.
      - own row gain_error_low_supply (fast, vdd 1.08 V)
      - The low node sits at 0.297 V there and the gain error is 0.1015 % against 0.15 % (`signoff sim signoff/sample_hold.toml gain --corner fast --at vdd=1.08`). With mismatch there, 2 of 8 samples read 0.155 % and 0.156 %, which no row holds (the mismatch rows run at tt).
    * - L11
@@ -181,3 +181,39 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - Each cascode-bias branch stacks a sleep switch on its copy device. The powerdown bench prints the largest single path.
      - power_down row
      - 58.6 nA at fast, largest single path 5.7 nA.
+   * - L13
+     - With the replica pmos in its own well on vhref, a sleep at fast could forward-bias its drain into that well, because vfp was parked at vdd while vhref followed vdd_out down behind the off header.
+     - high
+     - vfp is parked at vdd_out instead of vdd.
+     - power_down row
+     - Not simulated before the fix. 58.6 nA at fast with it.
+   * - L14
+     - Doubling the branch current at unchanged densities halves the output resistance of the top side, so the gain error at fast was estimated at 0.12 to 0.20 %.
+     - high
+     - None needed: the case turned out wrong.
+     - gain_error and gain_error_low_supply rows
+     - 0.078 % at fast and 0.102 % at fast and 1.08 V. The top current now comes wholly from the cascoded common-mode mirror.
+   * - L15
+     - A 0.5 um output nmos at equal width doubles W/L, so it does not lift the low node at fast.
+     - medium
+     - The output nmos went back to 1 um.
+     - gain_error_low_supply row, doc/crossings.md
+     - The case held: the low node at the fast, low-supply crossing was 0.274 V at 0.5 um and is 0.297 V at 1 um (hand-run quiescent transients, not kept).
+   * - L16
+     - More common-mode transconductance and more gate on the common-mode mirror leave the stability of the loop unshown, in hold and now also in track.
+     - medium
+     - A 1.8 pF capacitor on cmc divides the sensed common mode by about seven, the mirror devices are 0.5 um long, and cmloop measures the loop in track as well as in hold at every code.
+     - cm_phase_margin and cm_track_phase_margin rows
+     - The case held: with the whole top current on a 4 to 1 mirror the margin was 31.6 degrees at code 4 and tt. Now 60.8 degrees or more in hold and 62.9 or more in track, worst at code 0 and slow.
+   * - L17
+     - After a long sleep set A, which closes the loop in the first track, has leaked toward ground, and the wake-up bench leaked only the old single set, toward opposite rails.
+     - low
+     - The wake-up bench leaks set A toward ground and set B and the outputs toward opposite rails.
+     - wakeup row
+     - The case held: the wake-up at release phase 0 rose from 0.49 to 0.99 us at every corner. The worst is 1.49 us at slow, against 2 us.
+   * - L18
+     - The cases of the change were missing from this table, case R2 described a fix that the change removes, and vfp at slow kept only about 12 mV above the 0.15 V compliance of its sink.
+     - low
+     - This table and R2 were rewritten. vfp at slow was measured rather than estimated.
+     - this table; a hand-run quiescent transient at slow (not kept)
+     - vfp sits at 0.167 V at slow, 17 mV above the compliance.

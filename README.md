@@ -2,7 +2,7 @@
 
 lagless_sample_hold is a fully differential flip-around sample-and-hold hard macro on IHP SG13G2. It samples a 1.6 Vpp differential input onto two 1.5 pF cap_cmim capacitors, flips them around a two-stage Miller amplifier and drives the 2 pF DAC of a 12-bit SAR converter on each output. The clock is 2 MHz with 250 ns track and hold phases, and the macro sleeps below 100 nA between bursts. Supply is 1.08 to 1.32 V at 0 to 85 C.
 
-The amplifier has a p-input folded-cascode first stage and a rail-to-rail class-AB output stage with floating class-AB bias. Its Miller capacitor carries a 3-bit damping trim, set by pins and chosen by the production trim procedure in trim/. Every internal state, common-mode feedback included, is rewritten in each track, so a held value carries no memory of an earlier sample or of a sleep.
+The amplifier has a p-input folded-cascode first stage and a rail-to-rail class-AB output stage with floating class-AB bias. Its Miller capacitor carries a 3-bit damping trim, set by pins and chosen by the production trim procedure in trim/. The common-mode loop stays closed in both phases through two CMFB capacitor sets, one written in track and one in hold, so the amplifier sits in track at exactly the quiescent state of hold and draws nothing from vcmo. Every state is rewritten once a period, so a held value carries no memory of an earlier sample or of a sleep (doc/track-state.md).
 
 ```
             p1 (late)            p2                                     pd, trim[2:0]
@@ -36,31 +36,34 @@ The SAR must sample 2 ns before p2 falls. Once p2 has fallen the loop is open an
 
 ## Results
 
-Every figure below is from the schematic (transistors, cap_cmim and kit resistors, with estimated wire loads), from `signoff run signoff/sample_hold.toml` in the CI run of a clean clone on 2026-12-24, which ended SIGNOFF OPEN. doc/results.md keeps the figures of that run by corner.
+Every figure below is from the schematic (transistors, cap_cmim and kit resistors, with estimated wire loads), from `signoff run signoff/sample_hold.toml` in the CI run of a clean clone with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| settling, at the trimmed code | at most 0.4 mV | 0.028 (code 4) | 0.011 (code 6) | 0.091 (code 4) |
-| settling_mismatch, 8 samples at tt | at most 0.4 mV | 0.023 to 0.038 | | |
-| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.028 | 0.025 | 0.091 |
-| gain_error, worst of 8 codes | at most 0.15 % | 0.040 | 0.015 | 0.092 |
-| gain_mismatch, 8 samples at tt | at most 0.15 % | 0.033 to 0.063 | | |
-| phase_margin, trimmed code | at least 50 deg | 64.9 | 65.8 | 69.6 |
-| cm_phase_margin | at least 50 deg | 88.1 | 83.7 | 90.0 |
-| wakeup | at most 2 us | 0.76 | 0.77 | 0.76 |
-| bias_startup | at most 1.5 us | 0.31 | 0.31 | 0.31 |
-| power_down | at most 100 nA | | | 76.9 |
-| supply_current | at most 250 uA | 116.9 | | |
-| function_typical, function | at most 1.5 mV | 0.199 | 0.087 | 0.572 |
-| noise (stretch, .noise estimate) | at most 150 uV | 296, not met | 260, not met | 355, not met |
+| settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 |
+| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0060 | 0.0006 to 0.0093 | |
+| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 |
+| gain_error, worst of 8 codes | at most 0.15 % | 0.021 | 0.015 | 0.078 |
+| gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.102 |
+| gain_mismatch, 8 samples at tt | at most 0.15 % | 0.018 to 0.036 | | |
+| phase_margin, worst of 0 and +-0.8 V | at least 50 deg | 58.98 | 58.80 | 59.48 |
+| cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 65.71 | 60.78 | 69.37 |
+| cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 67.93 | 62.89 | 68.64 |
+| wakeup, worst code at its worst phase | at most 2 us | 1.26 | 1.49 | 1.25 |
+| bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.32 |
+| power_down | at most 100 nA | | | 58.6 |
+| supply_current | at most 250 uA | 134.4 | | |
+| function_typical, function | at most 1.5 mV | 0.152 | 0.110 | 0.566 |
+| noise (stretch, .noise estimate) | at most 150 uV | 286, not met | 257, not met | 335, not met |
 | model_agreement | at most 0.15 mV | pending, the model is not built | | |
 | thd (stretch, model) | at most -66 dBc | not measured, the model is not built | | |
-| capture_steady (own row) | at most 0.1 mV | 0.0002 | 0.0002 | 0.0001 |
-| drive_reset (own row) | at most 10 mV | 1.0 | 3.4 | 0.6 |
+| capture_steady (own row) | at most 0.1 mV | 0.0001 | 0.0001 | 0.0000 |
+| drive_reset (own row) | at most 10 mV | 3.56 | 7.97 | 10.15, not met |
+| held_common_mode (own row) | at most 10 mV | 2.14 | 4.30 | 0.88 |
+| vcmo_track_current, vcmi_track_current (own rows) | at most 1 uA | 0.002, 0.005 | 0.001, 0.004 | 0.002, 0.006 |
+| vhref_track_hold, vlref_track_hold (own rows) | at most 10 mV | 0.11, 0.003 | 0.13, 0.002 | 0.11, 0.003 |
 
-The planted fault (the bias start-up device disconnected) is caught by the bias_startup row. signoff/pending lists what is open.
-
-The settling and wakeup rows have been measured differently since that run. Settling is now read against a long hold of the same sample in the same transient, and wake-up against a run of the same code that never slept. At tt, from `signoff sim`, settling reads 0.0026 mV and wakeup 1.25 us, and doc/results.md gives the details. The other corners and the mismatch samples have not been run with these benches.
+The planted fault (a mistyped drain net on the bias start-up pull-down) is caught by the bias_startup row. drive_reset misses at fast by 0.15 mV, and signoff/pending lists it with its attempts, together with what is not built yet. The four corner crossings were run once outside CI (doc/crossings.md).
 
 ## Use
 

@@ -15,7 +15,7 @@ The configuration is bench/devices/crossings.toml. It includes the locked limits
 
 with BENCH the name in the table heading. The tt column is the same command at tt, for comparison. The trim bench took 790 to 850 s a crossing and the function bench about 130 s. Every other bench took under 45 s.
 
-No block stops working at any crossing, and every row that the committed benches measure is met. The committed function deck does not run on the present circuit. A copy with its two replica probes corrected shows the class-AB output stage missing drive_reset at ss_bcs (10.75 mV) and ff_wcs (10.89 mV) against 10 mV (see Misses).
+No block stops working at any crossing. Every row is met except drive_reset, which the class-AB output stage misses at ss_bcs (10.75 mV) and ff_wcs (10.89 mV) against 10 mV (see Misses).
 
 ## Bias start-up (startup)
 
@@ -129,8 +129,8 @@ The two benches agree to 0.01 uA, as they must when the track state is the quies
 
 ## Misses
 
-- The function bench does not run on the present circuit. bench/function.cir writes v(xdut.xamp.vhref) and v(xdut.xamp.vlref), but the replica nodes now sit inside class_ab_output, at xdut.xamp.xoutput.vhref and xdut.xamp.xoutput.vlref, and bench/post/function.py reads the same old names. ngspice stops with "no such vector xdut.xamp.vhref" at all four crossings, so function, capture_steady and drive_reset are not measured there by the committed bench. The fault does not depend on the corner.
-- drive_reset misses at ss_bcs and ff_wcs. A copy of the function deck and its post script with only the two replica probes moved to xdut.xamp.xoutput gives the figures below. It was run with `signoff sim` and `--samples 0` on a copy of bench/devices/crossings.toml in the run folder that names the copied deck and script, with the same corners. Neither copy is committed. At ff_wcs the low drive nodes sit 10.9 mV above vlref and the high drive nodes 8.8 mV below vhref at the end of every track, so the miss is a static offset of the floating class-AB pair against its replica and not a node left floating. amplifier_op, which is committed, shows the same offsets in the hold operating point (low_offset_mv of -9.70 at ss_bcs and 10.82 at ff_wcs).
+- When these runs were made, the function deck and its post script still read the replica voltages under their names before the track-state change and stopped at every corner. They were run from a copy with only those two probes moved to xdut.xamp.xoutput, on a copy of bench/devices/crossings.toml in the run folder with the same corners (`signoff sim`, `--samples 0`). The committed deck now carries the same two probes, so the copy's figures below are those of the committed bench.
+- drive_reset misses at ss_bcs and ff_wcs. At ff_wcs the low drive nodes sit 10.9 mV above vlref and the high drive nodes 8.8 mV below vhref at the end of every track, so the miss is a static offset of the floating class-AB pair against its replica and not a node left floating. amplifier_op, which is committed, shows the same offsets in the hold operating point (low_offset_mv of -9.70 at ss_bcs and 10.82 at ff_wcs).
 
 | Figure (corrected copy of function) | Row | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -139,4 +139,4 @@ The two benches agree to 0.01 uA, as they must when the track state is the quies
 | drive_reset_mv | drive_reset, at most 10 mV | 3.56 | 2.76 | 4.85 | 10.75, missed | 10.89, missed |
 | after_p2_mv | | 5.42 | 4.76 | 6.36 | 4.55 | 6.68 |
 
-The circuit was not changed for this note, so both misses stand.
+The circuit was not changed for this note, so both misses stand. They are the same offset that misses the row at fast, and they are listed with it on signoff/pending.

@@ -1,80 +1,62 @@
-# Results of the first whole circuit
+# Results
 
-These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-24, which runs the pytest tests (149 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 940 s on 8 cores. A second clean-clone run after a change that left every generated deck byte for byte the same gave the same figures in 1040 s. Every figure is from the schematic, with estimated wire loads and no layout.
+These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-25, which runs the pytest tests (303 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 2616 s on 8 cores, shared with a crossing run. Every figure is from the schematic, with estimated wire loads and no layout. The circuit is the one described in doc/track-state.md.
 
 ## Rows
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| settling | at most 0.4 mV | 0.0282 | 0.0108 | 0.0912 |
-| settling_untrimmed (stretch) | at most 0.4 mV | 0.0282 | 0.0252 | 0.0912 |
-| gain_error | at most 0.15 % | 0.0396 | 0.0151 | 0.0924 |
-| phase_margin | at least 50 deg | 64.94 | 65.82 | 69.63 |
-| cm_phase_margin | at least 50 deg | 88.10 | 83.72 | 89.99 |
-| wakeup | at most 2 us | 0.7586 | 0.7664 | 0.7586 |
-| bias_startup | at most 1.5 us | 0.305 | 0.308 | 0.313 |
-| power_down | at most 100 nA | | | 76.89 |
-| supply_current | at most 250 uA | 116.92 | | |
-| function_typical, function | at most 1.5 mV | 0.1993 | 0.0867 | 0.5723 |
-| noise (stretch) | at most 150 uV | 295.97 | 260.09 | 355.34 |
-| capture_steady (own) | at most 0.1 mV | 0.0002 | 0.0002 | 0.0001 |
-| drive_reset (own) | at most 10 mV | 1.034 | 3.393 | 0.581 |
+The margin is the distance from the worst figure to the limit.
 
-Mismatch, 8 fixed seeds at tt, each trimmed on its own:
+| Row | Limit | tt | slow | fast | Worst, at | Margin |
+|---|---|---|---|---|---|---|
+| settling | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 | 0.0037, slow | 0.396 mV |
+| settling_mismatch | at most 0.4 mV | 0.0003 to 0.0060 | 0.0006 to 0.0093 | | 0.0093, slow sample 2 | 0.391 mV |
+| settling_untrimmed (stretch) | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 | 0.0037, slow | 0.396 mV |
+| gain_error | at most 0.15 % | 0.0210 | 0.0154 | 0.0783 | 0.0783, fast | 0.072 % |
+| gain_error_low_supply (own) | at most 0.15 % | | | 0.1015 (1.08 V) | 0.1015, fast at 1.08 V | 0.049 % |
+| gain_mismatch | at most 0.15 % | 0.0182 to 0.0360 | | | 0.0360, tt sample 2 | 0.114 % |
+| phase_margin | at least 50 deg | 58.98 | 58.80 | 59.48 | 58.80, slow | 8.8 deg |
+| cm_phase_margin | at least 50 deg | 65.71 | 60.78 | 69.37 | 60.78, slow (code 0) | 10.8 deg |
+| cm_track_phase_margin (own) | at least 50 deg | 67.93 | 62.89 | 68.64 | 62.89, slow (code 0) | 12.9 deg |
+| wakeup | at most 2 us | 1.2586 | 1.4852 | 1.2508 | 1.4852, slow | 0.51 us |
+| bias_startup | at most 1.5 us | 0.3102 | 0.2992 | 0.3232 | 0.3232, fast | 1.18 us |
+| power_down | at most 100 nA | | | 58.63 | 58.63, fast | 41.4 nA |
+| supply_current | at most 250 uA | 134.42 | | | 134.42, tt | 115.6 uA |
+| function_typical | at most 1.5 mV | 0.152 | | | 0.152, tt | 1.35 mV |
+| function | at most 1.5 mV | 0.152 | 0.110 | 0.566 | 0.566, fast | 0.93 mV |
+| noise (stretch) | at most 150 uV | 285.5 | 256.8 | 334.6 | 334.6, fast | missed by 185 uV |
+| capture_steady (own) | at most 0.1 mV | 0.0001 | 0.0001 | 0.0000 | 0.0001, tt | 0.1 mV |
+| drive_reset (own) | at most 10 mV | 3.56 | 7.97 | 10.15 | 10.15, fast | missed by 0.15 mV |
+| held_common_mode (own) | at most 10 mV | 2.14 | 4.30 | 0.88 | 4.30, slow | 5.7 mV |
+| vcmo_track_current (own) | at most 1 uA | 0.0016 | 0.0008 | 0.0021 | 0.0021, fast | 1.0 uA |
+| vcmi_track_current (own) | at most 1 uA | 0.0051 | 0.0043 | 0.0064 | 0.0064, fast | 0.99 uA |
+| vhref_track_hold (own) | at most 10 mV | 0.110 | 0.129 | 0.115 | 0.129, slow | 9.9 mV |
+| vlref_track_hold (own) | at most 10 mV | 0.003 | 0.002 | 0.003 | 0.003, tt and fast | 10.0 mV |
 
-| Row | Limit | Samples 1 to 8 |
-|---|---|---|
-| settling_mismatch | at most 0.4 mV | 0.0376, 0.0341, 0.0304, 0.0273, 0.0277, 0.0285, 0.0308, 0.0225 |
-| gain_mismatch | at most 0.15 % | 0.0631, 0.0355, 0.0501, 0.0407, 0.0329, 0.0399, 0.0481, 0.0329 |
-
-model_agreement and thd wait for the model. The planted fault bias_startup_open turns bias_startup into a failure, as it must.
+model_agreement and thd wait for the model. The planted fault bias_startup_open turns bias_startup into a failure, as it must. drive_reset stands on signoff/pending with its attempts (doc/notes-amplifier.md).
 
 ## Trim bench
 
-| Corner | Code chosen | End-of-hold error at codes 0 to 7 (mV) | Mid-hold error, worse direction, codes 0 to 7 (LSB) |
+| Corner | Code chosen | End-of-hold error against its own long hold, codes 0 to 7 (mV) | Mid-hold error, worse direction, codes 0 to 7 (LSB) |
 |---|---|---|---|
-| tt | 4 | 0.392, 0.206, 0.093, 0.071, 0.028, 0.030, 0.030, 0.031 | 1, 0, 0, 0, 0, 0, 0, 0 |
-| slow | 6 | 0.161, 0.105, 0.060, 0.050, 0.009, 0.009, 0.011, 0.013 | 5, 9, 3, 4, 8, 5, 3, 13 |
-| fast | 4 | 0.397, 0.214, 0.130, 0.067, 0.091, 0.030, 0.008, 0.035 | 1, 0, 0, 0, 0, 0, 0, 0 |
+| tt | 4 | 0.0003, 0.0006, 0.0011, 0.0014, 0.0017, 0.0019, 0.0019, 0.0018 | 1, 0, 0, 1, 1, 1, 1, 1 |
+| slow | 4 | 0.0009, 0.0020, 0.0029, 0.0034, 0.0037, 0.0035, 0.0031, 0.0026 | 0, 1, 1, 0, 0, 1, 1, 0 |
+| fast | 4 | 0.0004, 0.0007, 0.0010, 0.0012, 0.0013, 0.0013, 0.0012, 0.0010 | 0, 0, 0, 0, 0, 0, 0, 0 |
 
-In this run the error at each code was taken against a long hold at the chosen code in a second transient. The unity-gain frequency of the loop at the chosen code is 18.5, 13.9 and 19.8 MHz.
+Every hold is a 1.2 us long hold, read at the SAR capture and at its own end. Their last 0.5 us moved by less than 0.0001 mV at every corner. The differential margin at +-0.8 V was 59.21, 59.54 and 59.66 degrees at tt, slow and fast, against 58.98, 58.80 and 59.48 at 0 V, so the rest state sets the row. The loop crosses unity gain at 19.6, 17.2 and 21.3 MHz.
 
 ## Other figures
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| output change in the 2 ns after p2 falls, function bench (mV) | 4.97 | 4.37 | 5.53 |
-| the same over the trim sweep (mV) | 5.72 | 5.10 | 6.36 |
-| wake-up at release phases 0, 125, 250, 375 ns (us) | 0.493, 0.368, 0.743, 0.618 | the same | the same |
-| release phase of the slip, found by bisection (ns) | 234.4 | 226.6 | 234.4 |
-| bias line settled after release, one-period average (us) | 0.53 | 0.57 | 0.54 |
-| sampled track noise and hold noise (uV) | 74.8 and 286.4 | 68.1 and 251.0 | 85.9 and 344.8 |
-| bias current (uA), bench/startup.cir | 2.00 | 1.75 | 2.56 |
+| output change in the 2 ns after p2 falls, function bench (mV) | 5.42 | 4.29 | 6.79 |
+| the same over the trim sweep (mV) | 6.23 | 5.07 | 7.74 |
+| wake-up at release phases 0, 125, 250, 375 ns, code 4 (us) | 0.993, 0.868, 1.243, 1.118 | 0.993, 1.368, 1.243, 1.118 | 0.993, 0.868, 1.243, 1.118 |
+| release phase of the worst wake-up, every code (ns) | 234.4 | 7.8 | 242.2 |
+| bias line settled after release, one-period average (us) | 1.03 | 1.29 | 1.02 |
+| wake-up transients run | 30 | 41 | 30 |
+| output-stage quiescent current, quiescent bench (uA) | 27.16 | 19.92 | 38.59 |
+| common-mode loop crossover, hold, worst code (MHz) | 7.23 | 6.55 | 7.75 |
+| sampled track noise and hold noise (uV) | 74.8 and 275.5 | 68.1 and 247.6 | 85.9 and 323.4 |
+| largest single leakage path asleep (nA) | | | 5.72 |
 
-## Settling and wake-up against their own references, typical corner
-
-The settling and wake-up measurements have changed since the run above. The trim bench now reads the end of hold and the settled value in the same hold of one transient, every hold being 3 us long, and fails where a long hold still moves by 0.02 mV over its last 0.5 us. The wake-up bench compares every held value with the last holds of a ten-hold run of the same code that never slept, starts from outputs leaked against the first sample, and searches the release phase at every code. These figures come from `signoff sim signoff/sample_hold.toml BENCH --corner tt` (with `--samples 0` for trim and gain), on the schematic. Slow, fast and the mismatch samples have not been run with the new benches.
-
-| Row | Limit | tt | Before |
-|---|---|---|---|
-| settling (code 4) | at most 0.4 mV | 0.0026 | 0.0282 |
-| settling_untrimmed | at most 0.4 mV | 0.0026 | 0.0282 |
-| phase_margin | at least 50 deg | 64.94 | 64.94 |
-| wakeup | at most 2 us | 1.2508 | 0.7586 |
-| gain_error | at most 0.15 % | 0.0396 | 0.0396 |
-| function_typical, function | at most 1.5 mV | 0.1993 | 0.1993 |
-| noise (stretch) | at most 150 uV | 295.97 | 295.97 |
-| capture_steady (own) | at most 0.1 mV | 0.0002 | 0.0002 |
-| drive_reset (own) | at most 10 mV | 1.034 | 1.034 |
-
-| Figure at tt | Codes 0 to 7 |
-|---|---|
-| end-of-hold error against its own long hold (mV) | 0.3728, 0.0218, 0.0071, 0.0049, 0.0026, 0.0025, 0.0025, 0.0025 |
-| mid-hold error, worse direction (LSB) | 1, 1, 0, 0, 0, 0, 0, 0 |
-| largest move over the last 0.5 us of a long hold (mV) | 0.010, at code 0 |
-| wake-up at its own worst release phase (us) | 1.2508 at codes 0 to 4 (242.2 ns), 0.7742 at codes 5 and 6 (218.8 ns), 0.7664 at code 7 (226.6 ns) |
-| wake-up at release phases 0, 125, 250, 375 ns, code 4 (us) | 0.493, 0.368, 1.243, 1.118 |
-| gain error (%) | 0.0396, 0.0337, 0.0280, 0.0272, 0.0190, 0.0189, 0.0189, 0.0189 |
-
-The settling figure fell by 0.025 mV because it no longer carries the difference between two transients. The code 0 error and the longer wake-up at codes 0 to 4 both come from the floating plates of unselected trim units (doc/notes-amplifier.md). The trim bench chose code 4 and the output moved by 5.72 mV in the 2 ns after p2 fell.
-
+Every code wakes at the same time at each corner, since no trim unit carries charge from one hold to the next any more. The wake-up starts from both CMFB capacitor sets leaked, set A toward ground, so the first hold after a late release is lost at every corner.

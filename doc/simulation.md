@@ -44,16 +44,19 @@ The machine was shared during these runs, so the times are upper bounds.
 
 signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.
 
-- The trim bench runs one transient of 16 holds of 3 us each (52 us) and two AC runs, at each corner and for each of the 8 mismatch samples at tt and at slow.
-- The wake-up bench runs, for each of the 8 codes, a reference run of 5.1 us and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. At tt this came to 47 transients.
+- The trim bench runs one transient of 16 holds of 1.2 us each (24 us) and three AC runs (0 and +-0.8 V), at each corner and for each of the 8 mismatch samples at tt and at slow. The holds were 3 us long until the floating trim plates were parked, and no hold has moved by 0.0001 mV over its last 0.5 us since.
+- The wake-up bench runs, for each of the 8 codes, a reference run of 5.1 us and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. The CI run below took 30 transients at tt and fast and 41 at slow.
+- The wake-up and trim benches are listed first in the configuration so that their long runs start at once.
 
 | Run | Wall time |
 |---|---|
 | `signoff run` on an idle machine, first whole-circuit run | 973 s |
 | `signoff run` while two other simulations shared the machine | 1594 s |
-| `.ci/run` on a clean clone with an empty HOME, final circuit | 940 s |
+| `.ci/run` on a clean clone with an empty HOME, first whole circuit | 940 s |
 | the same after the command benches shared their deck helpers (identical decks) | 1040 s |
-| `signoff sim signoff/sample_hold.toml trim --corner tt --samples 0`, long holds of 3 us, shared machine | 586 s |
-| `signoff sim signoff/sample_hold.toml wakeup --corner tt`, 47 transients, shared machine | 994 s |
+| `signoff sim signoff/sample_hold.toml trim --corner tt --samples 0`, long holds of 3 us, shared machine | 586 s to 790 s |
+| the same with long holds of 1.2 us, fast corner | 369 s |
+| `signoff sim signoff/sample_hold.toml wakeup --corner tt`, 30 transients, shared machine | 885 s |
+| `.ci/run` on a clean clone with an empty HOME, 2026-12-25, wake-up listed after the other benches, two crossing runs sharing the machine | 2616 s |
 
-The whole runs above predate the long holds of the trim bench and the reference runs of the wake-up bench. The trim bench now simulates 52 us where it simulated an 8 us sweep and 5 to 10 us of long holds, and it runs 19 times in a whole run. The wake-up bench took 640 s at tt in its earlier form (15 transients of 2.9 us, same machine). A whole run is therefore expected to exceed the 30 minute aim of CI. None has been made with these benches yet.
+The CI run of 2026-12-25 passed the 30 minute aim of CI by 14 minutes. The wake-up bench started only after the trim runs at 22 minutes and then ran its three corners for 22 minutes, so it set the length of the run. It is now listed first.

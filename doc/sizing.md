@@ -1,5 +1,7 @@
 # Sizing of the first cut
 
+The figures below belong to the first cut. The first stage and the output stage have since been rebalanced and the track reset changed (doc/track-state.md), and doc/results.md gives the current figures.
+
 We sized the amplifier with the settling model of "Accurate Settling-Time Modeling and Design Procedures for Two-Stage Miller-Compensated Amplifiers for Switched-Capacitor Circuits" (Ruiz-Amaya, Delgado-Restituto and Rodríguez-Vázquez), Sections II and III, against the budgets of the architecture. The device figures come from the benches in bench/devices/, and the small-signal figures of the finished amplifier from bench/devices/amplifier_op.cir. Every figure here is from the schematic. The device and operating-point benches run outside CI with `make devices` (configuration bench/devices/devices.toml, run with `signoff sim ... --schematic` for the operating point).
 
 ## Network in hold

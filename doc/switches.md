@@ -2,7 +2,7 @@
 
 The flip-around network samples each input on the bottom plate of a 1.5 pF cap_cmim while the top plate sits at vcmi, then connects the same bottom plate to the output for hold. The capacitor sampling vinp has its top plate on inn and drives outp in hold, so the loop around the amplifier is negative. The top-plate switch opens on p1e, 2 ns before p1, so the charge on the amplifier input is fixed before the input switch injects anything that depends on the signal.
 
-The CMFB is a reset type. Each 150 fF capacitor has its top plate on cmc. In track its bottom plate is set to vcmo and cmc is set to cmref, and in hold the bottom plate moves to its output. cmc then follows the output common mode around cmref. Nothing in it has to survive a sleep, because every track rewrites it.
+The CMFB has two sets of 150 fF capacitors, so that the common-mode loop stays closed in both phases (doc/track-state.md). Set B is written across vcmo and cmref in track and joins the outputs to cmc in hold. Set A does the opposite: written in hold, it closes the loop in track, while the outputs are shorted to each other. A 1.8 pF capacitor on cmc divides the sensed common mode by about seven. Each set is rewritten once a period, so nothing has to survive a sleep.
 
 phase_drivers buffers p1, p1e, p2 and pd into true and complement lines, and makes rst as a second buffered copy of p1. rst therefore rises with p1, 5 ns after p2 falls, never on the SAR sampling edge.
 
@@ -16,16 +16,15 @@ All figures below are from the schematic, with the behavioural amplifier only in
 | | inp, inn | amplifier + and - inputs (top plates) |
 | | outp, outn | amplifier outputs, 2 pF SAR load each |
 | | vcmi | amplifier input common mode, 0.3 V |
-| | vcmo | output common mode, vdd/2 |
 | | p1_t, p1_c | input switches, on in track |
 | | p1e_t, p1e_c | top-plate switches (p1e_c is not used inside) |
 | | p2_t, p2_c | hold switches to the outputs |
-| | rst_t, rst_c | output reset to vcmo, on in track |
+| | rst_t, rst_c | output short, outp to outn, on in track |
 | | vdd, vss | supply, pmos and nmos bulks |
 | cmfb | outp, outn | amplifier outputs |
 | | vcmo | output common mode, vdd/2 |
 | | cmref | diode-connected reference from the bias block, 0.45 to 0.6 V |
-| | cmc | gate of the CMFB device in the amplifier (about 10 fF) |
+| | cmc | gate of the CMFB device in the amplifier, with the 1.8 pF attenuation capacitor |
 | | p1_t, p1_c, p2_t, p2_c | phase lines |
 | | pd_t | pulls cmc to vss in sleep |
 | | pd_c | not used inside |
@@ -41,11 +40,12 @@ All figures below are from the schematic, with the behavioural amplifier only in
 |---|---|---|---|
 | Input (p1) | 50/0.3, 5 fingers | 115/0.13, 12 fingers | tau spread under 0.3 ns at slow |
 | Top plate (p1e) | 1/0.13 | none | sits at 0.3 V, narrow for leakage during the top-plate dip |
-| Output reset (rst) | 4/0.3 | 8/0.13 | about 2 kohm at mid-rail at slow |
+| Output short (rst) | 4/0.3 | 8/0.13 | about 2 kohm at mid-rail at slow |
 | Hold (p2) | 8/0.3 | 20/0.13, 2 fingers | carries no current once settled |
-| CMFB plate to vcmo (p1) | 1/0.3 | 2/0.13 | 150 fF reset in about 1.5 ns |
-| CMFB plate to output (p2) | 2/0.3 | 4/0.13 | pole in the common-mode loop far above its crossover |
-| CMFB cmc to cmref (p1) | 1/0.13 | 1/0.13 | equal overlap, least channel charge on cmc |
+| CMFB plate to vcmo (set B in p1, set A in p2) | 1/0.3 | 2/0.13 | 150 fF reset in about 1.5 ns |
+| CMFB plate to output (set B in p2, set A in p1) | 2/0.3 | 4/0.13 | pole in the common-mode loop far above its crossover |
+| CMFB top plate to cmref or to cmc | 1/0.13 | 1/0.13 | equal overlap, least channel charge on cmc |
+| CMFB set A DC path to cmref | none | 0.3/4, gate at vss | 2 to 150 Mohm, a DC level for the operating point |
 | CMFB sleep pull-down | 0.5/0.13 | none | leakage droops cmc by under 1 mV in a hold |
 
 We chose 0.3 um for the nmos because its threshold is lower there, so it still conducts near mid-rail at slow. The pmos stays at 0.13 um, where it conducts best per gate area. The kit model loses conduction in a single pmos finger wider than about 12 um, so every device above 10 um is split into fingers.
@@ -123,21 +123,10 @@ The held error is mostly 1/(beta A) of the model amplifier (about 0.073 mV at 0.
 
 ## CMFB
 
-bench/blocks/cmfb_tb.cir drives outp and outn from ideal sources. They sit at vcmo in track and carry a 0.7 V differential signal in hold, with a common-mode offset of 0, +50 and -50 mV in three holds. cmref comes from a diode-connected nmos fed with 2 uA.
-
-| Figure (cmfb, schematic) | slow | tt | fast |
-|---|---|---|---|
-| cmc_track_error_mv (cmc - cmref, end of track) | 0.0003 | 0.0008 | 0.0033 |
-| cmc_step_zero_mv (step over a hold at zero offset) | -0.49 | -0.93 | -1.96 |
-| cmc_change_pos_mv (+50 mV) | 47.2 | 46.6 | 45.2 |
-| cmc_change_neg_mv (-50 mV) | -48.4 | -48.6 | -49.3 |
-| cmc_gain | 0.956 | 0.951 | 0.945 |
-| cmfb_dynamic_ua (charge from outputs and vcmo) | 0.36 | 0.38 | 0.36 |
-
-The gain below 1 is the attenuation of the sense capacitors by the cmc parasitics. The zero-offset step comes from the cmc switch opening, and it shifts the output common mode by about 1 to 2 mV in the closed loop. The CMFB switch gates are driven from phase_drivers, so their charge is part of the drivers' dynamic current.
+bench/blocks/cmfb_tb.cir drives outp and outn from ideal sources and was rewritten for the two capacitor sets. Its figures at tt and at the four crossings are in doc/crossings.md. The share of an output common-mode offset that one hold moves onto cmc is 0.141 at every crossing, the 1/7 of the attenuation capacitor.
 
 ## Not covered here
 
 - The amplifier is a model, so slewing, which keeps a top plate below ground for longer, is not in the held error. The gain bench on transistors must show the real figure at fast.
 - Mismatch was not run.
-- The specification's crossings (slow at 85 C, fast at 1.08 V, mixed passives) were not run on these benches.
+- The figures above the CMFB section predate the two capacitor sets, except where doc/crossings.md gives them again.

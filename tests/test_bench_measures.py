@@ -13,6 +13,7 @@ from measure.noise import sampled_and_hold_rms
 from measure.sampling import (code_gain_errors_pct, drive_reset_mv, function_error_mv, gain_error_pct, held_samples,
                               largest_change_mv, offset_mv, worst)
 from measure.waveform import WaveformError
+from stepped import steps
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -96,17 +97,6 @@ def test_gain_error_rejects_garbled_pairs(held, applied):
 
 
 # HELD SAMPLES ON THE BENCH CLOCK
-def segments_waveform(segments, stop):
-    """Piecewise-constant waveform, with 0.1 ns ramps, from (start, value) pairs in time order."""
-    t, v = [], []
-    for index, (start, value) in enumerate(segments):
-        end = segments[index + 1][0] if index + 1 < len(segments) else stop
-        t += [start + 0.05e-9, end - 0.05e-9]
-        v += [value, value]
-    t[0] = 0.0
-    return np.array(t), np.array(v)
-
-
 def gain_run(gains, after_p2=5e-3):
     """Source and held output of the gain bench: code k holds +0.7 V in period 2k and -0.7 V in period 2k+1.
 
@@ -120,8 +110,8 @@ def gain_run(gains, after_p2=5e-3):
         source.append((start + 260e-9, -applied))
         out += [(start, 0.0), (start + clock.P2_RISE, gain * applied), (start + clock.P2_FALL, gain * applied + after_p2)]
     stop = 2 * len(gains) * clock.PERIOD
-    t, vsource = segments_waveform(source, stop)
-    t_out, vout = segments_waveform(out, stop)
+    t, vsource = steps(source, stop)
+    t_out, vout = steps(out, stop)
     return t_out, vout, np.interp(t_out, t, vsource)
 
 
@@ -162,8 +152,8 @@ def test_function_samples_read_at_the_capture_and_in_track():
         start = k * clock.PERIOD
         sample.append((start - 240e-9 if k else 0.0, value))
         out += [(start, 0.0), (start + clock.P2_RISE, value + error + 1e-3), (start + clock.P2_FALL, 0.3)]
-    t, vsample = segments_waveform(sample, 4 * clock.PERIOD)
-    t_out, vout = segments_waveform(out, 4 * clock.PERIOD)
+    t, vsample = steps(sample, 4 * clock.PERIOD)
+    t_out, vout = steps(out, 4 * clock.PERIOD)
     held, applied = held_samples(t_out, vout, np.interp(t_out, t, vsample), 4)
     assert held == pytest.approx(np.array(samples) + np.array(errors) + 1e-3)
     assert applied == pytest.approx(samples)

@@ -8,6 +8,7 @@ from bench.post import gain as gain_post
 from bench.post import noise as noise_post
 from measure import clock
 from measure.waveform import WaveformError
+from stepped import steps
 
 
 def write_wrdata(path, names, columns):
@@ -23,17 +24,6 @@ def figures(capsys):
         assert match, f"unexpected line {line!r}"
         found[match.group(1)] = float(match.group(2))
     return found
-
-
-def steps(segments, stop):
-    """Corner points of a waveform that holds each (start, value) until the next start, with 0.1 ns edges."""
-    t, v = [], []
-    for index, (start, value) in enumerate(segments):
-        end = segments[index + 1][0] if index + 1 < len(segments) else stop
-        t += [start + 0.05e-9, end - 0.05e-9]
-        v += [value, value]
-    t[0] = 0.0
-    return np.array(t), np.array(v)
 
 
 def on_axis(axis, segments, stop):

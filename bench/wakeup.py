@@ -89,9 +89,9 @@ class Releases:
         self.bias_times = []
         self.runs = 0
 
-        # The held value of a run that starts from an operating point creeps up by about 0.4 mV over
-        # five periods at tt, as the plates of the unselected trim units pump up, so only the last
-        # holds of ten stand for a run that never slept.
+        # Only the last holds of ten stand for a run that never slept, so that nothing left from the
+        # operating point enters the reference. Unselected trim units once crept 0.4 mV over five
+        # periods this way, before their plates were parked.
         end = CLOCK_START + clock.end_of_hold(REFERENCE_HOLDS - 1) + 5e-9
         t, out, _ = self._run(deck(code, end))
         holds = range(REFERENCE_HOLDS)

@@ -144,7 +144,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - high
      - Each released copy is judged against a copy that starts from its operating point and never sleeps, and every copy drives an amplifier and a CMFB as its load. A copy that never reaches the band reads the whole window.
      - bias_startup row, fault bias_startup_open
-     - 0.310, 0.299 and 0.323 us at tt, slow and fast. With the start-up device's drain net mistyped, the parked and pulsed copies never start and the row reads 1.70 us.
+     - 0.310, 0.297 and 0.326 us at tt, slow and fast. With the start-up device's drain net mistyped, the parked and pulsed copies never start and the row reads 1.70 us.
    * - L7
      - The output-stage quiescent current did not track: 10, 20 and 34 uA a side at slow, tt and fast, because the floating-pair branch current is the sink less half the tail, and the tail ran short by its uncopied switch drop while the sinks and the pmos replica sink sat at other drain voltages than their references.
      - high

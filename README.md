@@ -36,7 +36,7 @@ The SAR must sample 2 ns before p2 falls. Once p2 has fallen the loop is open an
 
 ## Results
 
-Every figure below is from the schematic (transistors, cap_cmim and kit resistors, with estimated wire loads), from `signoff run signoff/sample_hold.toml` in the CI run of a clean clone with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
+Every figure below is from the schematic (transistors, cap_cmim and kit resistors, with estimated wire loads), from `signoff run signoff/sample_hold.toml` in the CI run of a clean clone with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN in 1948 s. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from the schematic (transistors, cap_cmim and kit resistor
 | cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 65.71 | 60.78 | 69.37 |
 | cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 67.93 | 62.89 | 68.64 |
 | wakeup, worst code at its worst phase | at most 2 us | 1.26 | 1.49 | 1.25 |
-| bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.32 |
+| bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.33 |
 | power_down | at most 100 nA | | | 58.6 |
 | supply_current | at most 250 uA | 134.4 | | |
 | function_typical, function | at most 1.5 mV | 0.152 | 0.110 | 0.566 |

@@ -1,6 +1,6 @@
 # Results
 
-These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-25, which runs the pytest tests (303 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 2616 s on 8 cores, shared with a crossing run. Every figure is from the schematic, with estimated wire loads and no layout. The circuit is the one described in doc/track-state.md.
+These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-25, which runs the pytest tests (303 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 1948 s on 8 cores, with nothing else running. An earlier clean-clone run the same day, before the start-up bench's output reset followed the circuit, gave the same figures but for bias_startup (0.3102, 0.2992 and 0.3232 us) in 2616 s on a shared machine. Every figure is from the schematic, with estimated wire loads and no layout. The circuit is the one described in doc/track-state.md.
 
 ## Rows
 
@@ -18,7 +18,7 @@ The margin is the distance from the worst figure to the limit.
 | cm_phase_margin | at least 50 deg | 65.71 | 60.78 | 69.37 | 60.78, slow (code 0) | 10.8 deg |
 | cm_track_phase_margin (own) | at least 50 deg | 67.93 | 62.89 | 68.64 | 62.89, slow (code 0) | 12.9 deg |
 | wakeup | at most 2 us | 1.2586 | 1.4852 | 1.2508 | 1.4852, slow | 0.51 us |
-| bias_startup | at most 1.5 us | 0.3102 | 0.2992 | 0.3232 | 0.3232, fast | 1.18 us |
+| bias_startup | at most 1.5 us | 0.3104 | 0.2966 | 0.3257 | 0.3257, fast | 1.17 us |
 | power_down | at most 100 nA | | | 58.63 | 58.63, fast | 41.4 nA |
 | supply_current | at most 250 uA | 134.42 | | | 134.42, tt | 115.6 uA |
 | function_typical | at most 1.5 mV | 0.152 | | | 0.152, tt | 1.35 mV |

@@ -58,5 +58,6 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 | the same with long holds of 1.2 us, fast corner | 369 s |
 | `signoff sim signoff/sample_hold.toml wakeup --corner tt`, 30 transients, shared machine | 885 s |
 | `.ci/run` on a clean clone with an empty HOME, 2026-12-25, wake-up listed after the other benches, two crossing runs sharing the machine | 2616 s |
+| the same with the wake-up and trim benches listed first, idle machine | 1948 s |
 
-The CI run of 2026-12-25 passed the 30 minute aim of CI by 14 minutes. The wake-up bench started only after the trim runs at 22 minutes and then ran its three corners for 22 minutes, so it set the length of the run. It is now listed first.
+The first CI run of 2026-12-25 passed the 30 minute aim of CI by 14 minutes, because the wake-up bench started only after the trim runs, at 22 minutes, and then ran its three corners for 22 minutes. Listed first, it runs beside the trim runs, and the second run took 32.5 minutes, still 2.5 minutes over the aim. The wake-up bench's slow corner (41 transients) is now the longest single bench. Its reference runs of ten holds could be shortened, since a run now holds its value from the first hold on.

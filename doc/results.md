@@ -1,6 +1,6 @@
 # Results
 
-These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-25, which runs the pytest tests (303 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 1948 s on 8 cores, with nothing else running. An earlier clean-clone run the same day, before the start-up bench's output reset followed the circuit, gave the same figures but for bias_startup (0.3102, 0.2992 and 0.3232 us) in 2616 s on a shared machine. Every figure is from the schematic, with estimated wire loads and no layout. The circuit is the one described in doc/track-state.md.
+These figures come from one run: `.ci/run` on a clean clone of the project with an empty HOME, on 2026-12-25, which runs the pytest tests (303 passed) and then `signoff run signoff/sample_hold.toml`. The run ended SIGNOFF OPEN and took 1948 s on 8 cores, with no other simulation running. An earlier clean-clone run the same day, before the start-up bench's output reset followed the circuit, gave the same figures but for bias_startup (0.3102, 0.2992 and 0.3232 us) in 2616 s on a shared machine. Every figure is from the schematic, with estimated wire loads and no layout. The circuit is the one described in doc/track-state.md.
 
 ## Rows
 

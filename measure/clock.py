@@ -78,21 +78,19 @@ class HoldSchedule:
         return self.p2_fall(index) - SAR_LEAD
 
     # edges of each line, in the order in which it toggles
-    def p1_edges(self):
+    def _track_edges(self, fall):
         edges = []
         for index, start in enumerate(self.starts):
             if index:
                 edges.append(start)
-            edges.append(start + P1_FALL)
+            edges.append(start + fall)
         return edges
 
+    def p1_edges(self):
+        return self._track_edges(P1_FALL)
+
     def p1e_edges(self):
-        edges = []
-        for index, start in enumerate(self.starts):
-            if index:
-                edges.append(start)
-            edges.append(start + P1E_FALL)
-        return edges
+        return self._track_edges(P1E_FALL)
 
     def p2_edges(self):
         edges = []

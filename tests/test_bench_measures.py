@@ -13,7 +13,7 @@ from measure.noise import sampled_and_hold_rms
 from measure.sampling import (code_gain_errors_pct, drive_reset_mv, function_error_mv, gain_error_pct, held_samples,
                               largest_change_mv, offset_mv, worst)
 from measure.waveform import WaveformError
-from stepped import steps
+from waveforms import steps
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -8,15 +8,10 @@ from bench import wakeup as wakeup_bench
 from measure import clock, settling
 from measure.loop import phase_margin
 from trim import sar
+from waveforms import write_wrdata
 
 FAST, SLOW = 30e-9, 100e-9          # time constants of the synthetic holds
 PERIOD = clock.PERIOD
-
-
-def write_wrdata(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def figures(text):

@@ -8,13 +8,7 @@ from bench.post import gain as gain_post
 from bench.post import noise as noise_post
 from measure import clock
 from measure.waveform import WaveformError
-from stepped import steps
-
-
-def write_wrdata(path, names, columns):
-    rows = np.column_stack(columns)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+from waveforms import steps, write_wrdata
 
 
 def figures(capsys):

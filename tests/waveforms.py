@@ -10,3 +10,10 @@ def steps(segments, stop):
         v += [value, value]
     t[0] = 0.0
     return np.array(t), np.array(v)
+
+
+def write_wrdata(path, names, columns):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")

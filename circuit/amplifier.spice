@@ -3,11 +3,4 @@ xfirst inp inn high_p low_p high_n low_n cmc vfn rst_t rst_c pd_t pd_c isnk_fc i
 xoutput high_p low_p high_n low_n outp outn vfn isrc_ab isnk_ab pd_t pd_c vdd vss class_ab_output
 xmiller outp outn low_p low_n trim0 trim1 trim2 vdd vss miller_trim
 
-* WIRE LOADS (estimates)
-cw_high_p high_p vss 15f
-cw_high_n high_n vss 15f
-cw_low_p low_p vss 15f
-cw_low_n low_n vss 15f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
 .ends amplifier

@@ -82,9 +82,4 @@ xpark_vbnc vbnc pd_t vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u
 xpark_lp low_p pd_t vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 xpark_ln low_n pd_t vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 
-* WIRE LOADS (estimates)
-cw_bias vbp vdd 20f
-cw_vbn vbn vss 20f
-cw_fold_p fold_p vss 10f
-cw_fold_n fold_n vss 10f
 .ends folded_cascode

@@ -1,29 +1,33 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+GDS := build/layout/amplifier.gds
 VENV := build/venv
 CONFIG := signoff/sample_hold.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function trim gain wakeup startup cmloop powerdown active noise
 DEVICE_BENCHES := vth leakage tgate
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
 
-.PHONY: all typical test pytest signoff devices netlists clean
+.PHONY: all typical test pytest layout rules picture signoff devices netlists clean
 
 all: typical
 
 # every bench once at the typical corner, then the table of rows
-typical: $(VENV)/done
+typical: $(VENV)/done $(GDS)
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
 			|| { tail -20 build/typical.$$bench.log; exit 1; }; \
 		grep -E '^row ' build/typical.$$bench.log; \
 	done
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: $(VENV)/done
 	python3 -m pytest -q tests
 
-signoff: $(VENV)/done
+signoff: $(VENV)/done $(GDS)
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 # device benches of the sizing notes, each at the corner that it is written for
@@ -32,6 +36,18 @@ devices: $(VENV)/done
 	signoff sim bench/devices/devices.toml leakage --corner fast
 	signoff sim bench/devices/devices.toml tgate --corner slow
 	signoff sim bench/devices/devices.toml tgate --corner fast
+
+# the drawn amplifier core, its own rule checks and its picture
+layout: $(GDS)
+
+$(GDS): layout/amplifier.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/amplifier.py $@
+
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+picture: $(GDS)
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/amplifier_layout.png
 
 netlists:
 	python3 circuit/make_miller_trim.py

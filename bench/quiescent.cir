@@ -22,9 +22,8 @@ vsample sample 0 pwl(0 0.7 260n 0.7 262n -0.7 760n -0.7 762n 0.7 1260n 0.7 1262n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref) @n.xdut.xamp.xoutput.xop_p.nsg13_lv_pmos[ids]
+save v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref)
 run
-let iq = @n.xdut.xamp.xoutput.xop_p.nsg13_lv_pmos[ids]
-wrdata quiescent.txt v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref) iq
+wrdata quiescent.txt v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref)
 .endc
 .end

@@ -17,7 +17,6 @@ def deck_header(title):
         title,
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT}/circuit/amplifier.spice",
         OPTIONS,
     ]
 

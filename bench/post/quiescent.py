@@ -1,12 +1,11 @@
 import os
 from pathlib import Path
 
-from measure import clock
 from measure.quiescent import held_common_mode_mv, periods_in, track_against_hold_mv, track_current_ua
-from measure.waveform import read_wrdata, value_at
+from measure.waveform import read_wrdata
 
 VECTORS = ["v(outp)", "v(outn)", "v(vcmo)", "i(vcmo_src)", "i(vcmi_src)",
-           "v(xdut.xamp.xoutput.vhref)", "v(xdut.xamp.xoutput.vlref)", "iq"]
+           "v(xdut.xamp.xoutput.vhref)", "v(xdut.xamp.xoutput.vlref)"]
 
 
 def main():
@@ -18,9 +17,6 @@ def main():
     print(f"vcmi_track_ua = {track_current_ua(t, v['i(vcmi_src)'], periods):.5f}")
     print(f"vhref_change_mv = {track_against_hold_mv(t, v['v(xdut.xamp.xoutput.vhref)'], periods):.4f}")
     print(f"vlref_change_mv = {track_against_hold_mv(t, v['v(xdut.xamp.xoutput.vlref)'], periods):.4f}")
-    # quiescent current of one output pmos, at the end of the last track, where the state is differential zero
-    last = periods[-1]
-    print(f"iq_ua = {1e6 * value_at(t, v['iq'], last * clock.PERIOD + clock.P1_FALL - 1e-9):.3f}")
 
 
 if __name__ == "__main__":

@@ -43,8 +43,10 @@ layout: $(GDS)
 $(GDS): layout/amplifier.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/amplifier.py $@
 
-rules: $(GDS)
+rules: $(VENV)/done $(GDS)
 	$(PYTHON_EXE) layout/rules.py $(GDS)
+	signoff extract signoff/amplifier.toml amplifier
+	python3 layout/wiring.py build/extracted/amplifier.spice
 
 picture: $(GDS)
 	$(PYTHON_EXE) layout/picture.py $(GDS) doc/amplifier_layout.png

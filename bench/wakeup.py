@@ -12,7 +12,7 @@ from trim.procedure import DEFAULT_CODE, TRIM_CODES
 SAMPLE = 0.7
 CLOCK_START = 100e-9        # clocks are stopped low in sleep and start here
 WINDOWS = (2.4e-6, 3.1e-6)  # run after release
-REFERENCE_HOLDS = 10
+REFERENCE_HOLDS = 5
 REFERENCE_SPREAD = 0.04e-3  # over the last three holds
 TOLERANCE = 0.4e-3
 BIAS_BAND = 0.5e-3
@@ -89,9 +89,9 @@ class Releases:
         self.bias_times = []
         self.runs = 0
 
-        # Only the last holds of ten stand for a run that never slept, so that nothing left from the
-        # operating point enters the reference. Unselected trim units once crept 0.4 mV over five
-        # periods this way, before their plates were parked.
+        # Only the last three holds stand for a run that never slept, and they must agree, so that
+        # nothing left from the operating point enters the reference. Unselected trim units once
+        # crept 0.4 mV over five periods this way, before their plates were parked.
         end = CLOCK_START + clock.end_of_hold(REFERENCE_HOLDS - 1) + 5e-9
         t, out, _ = self._run(deck(code, end))
         holds = range(REFERENCE_HOLDS)

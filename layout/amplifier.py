@@ -179,8 +179,306 @@ def demo():
     return c
 
 
+# CLASS-AB OUTPUT STAGE
+
+
+def draw_class_ab_output():
+    c = LY.create_cell("class_ab_output")
+    xc, width, top = 47500, 95000, 25000
+
+    def at(s, u):
+        return xc + s * u
+
+    def span(s, u0, u1):
+        a, b = at(s, u0), at(s, u1)
+        return min(a, b), max(a, b)
+
+    def rect(spec, s, u0, y0, u1, y1):
+        a, b = span(s, u0, u1)
+        return box(c, spec, a, y0, b, y1)
+
+    def place(s, kind, u, y, w, l, ng=1):
+        """Places a device u from the centre line; outer(k) numbers its strips from the outer edge."""
+        size = ng * (round(l * 1000) + 380) + 300
+        m = mos(c, kind, xc + u if s > 0 else xc - u - size, y, w, l, ng)
+        n = len(m.strips)
+        m.outer = (lambda k: k) if s < 0 else (lambda k: n - 1 - k)
+        return m
+
+    def wide_bar(m, side="top"):
+        """gate_bar carried past its end contacts, which overhang gates shorter than 0.3 um."""
+        bar = gate_bar(c, m, side)
+        edge = m.act.top if side == "top" else m.act.bottom
+        sign = 1 if side == "top" else -1
+        box(c, GATPOLY, bar.left - 150, edge + sign * 150, bar.right + 150, edge + sign * 450)
+        return box(c, METAL[1], bar.left - 150, bar.bottom, bar.right + 150, bar.top)
+
+    def pick(m, ks):
+        return tuple(m.outer(k) for k in ks)
+
+    def stretch(m, idx, y):
+        for i in idx:
+            b = m.strips[i]
+            box(c, METAL[1], b.left, min(y, b.bottom), b.right, max(y, b.top))
+
+    def rise(x, y0, y1):
+        vwire(c, 1, x, y0, y1)
+        via(c, x, y1, 1, 2)
+
+    def edge_pin(x0, x1, y, net, size=600):
+        box(c, METAL[3], x0, y - size // 2, x1, y + size // 2)
+        pin(c, 3, db.Box(x0, y - size // 2, x1, y + size // 2), net)
+
+    y_pairs, y_pmos, y_centre, y_nmos = 17800, 12300, 4100, 1700
+    y_high, y_fl, y_low = 18400, 19800, 21200
+    y_vfp, y_pdc, y_vfn = 22800, 23400, 24000
+    u_pdc = u_vfp = 3100
+    u_park, u_out, u_low, u_high, u_vss = 4800, 9460, 14340, 20380, 29000
+
+    # SIGNAL HALVES (p left, n right)
+    for s, half in ((-1, "p"), (1, "n")):
+        # floating pair and series switch
+        fp = place(s, "pmos", 5210, y_pairs, 32, 0.5, 8)
+        fs = place(s, "nmos", 13170, y_pairs, 32, 0.13, 8)
+        fn = place(s, "nmos", 17850, y_pairs, 16, 2, 4)
+        dummy_a = place(s, "nmos", 27970, y_pairs, 4, 2, 1)
+        rect(NWELL, s, 4020, y_pairs - 310, 12860, y_pairs + 4310)
+        x0, x1 = span(s, 4260, 4760)
+        tie = tap(c, x0, y_pairs, x1, y_pairs + 4000, well=True)
+        box(c, METAL[1], tie.left, 15510, tie.right, tie.bottom)
+
+        # fl node strap
+        xs = [strip_via(c, fp, i, y_fl) for i in pick(fp, (1, 3, 5, 7))]
+        xs += [strip_via(c, fs, i, y_fl) for i in pick(fs, (1, 3, 5, 7))]
+        xs += [strip_via(c, fn, i, y_fl) for i in pick(fn, (0, 2, 4))]
+        hwire(c, 2, min(xs) - 150, max(xs) + 150, y_fl)
+
+        # high node over xfn drains and xfp sources
+        xs = [strip_via(c, fp, fp.outer(0), y_high)]
+        xs += [strip_via(c, fn, i, y_high) for i in pick(fn, (1, 3))]
+        hwire(c, 2, min(xs) - 150, max(xs) + 150, y_high)
+        stretch(fp, pick(fp, (0, 2, 4, 6, 8)), 15510)
+
+        # low node
+        strap(c, fs, pick(fs, (0, 2, 4, 6, 8)), y_low)
+
+        # gates up to the buses
+        for m, y, u in ((fp, y_vfp, 8880), (fs, y_pdc, 15360), (fn, y_vfn, 22760)):
+            bar = wide_bar(m)
+            rise(at(s, u), bar.top, y)
+
+        # dummy and substrate tie of the row
+        bar = gate_bar(c, dummy_a, "bottom")
+        rect(METAL[1], s, 28040, 16400, 30580, bar.top)
+        stretch(dummy_a, (0, 1), 16400)
+        x0, x1 = span(s, 13170, 30650)
+        tap(c, x0, 16200, x1, 16600)
+        via(c, at(s, u_vss), 16400, 1, 3)
+
+        # output pmos, its dummy and the high-node parking
+        op = place(s, "pmos", 5250, y_pmos, 36, 0.2, 12)
+        dummy_b = place(s, "pmos", 12810, y_pmos, 3, 0.2, 1)
+        park = place(s, "pmos", 4140, y_pmos, 1, 0.13, 1)
+        wide_bar(op)
+        rect(METAL[1], s, 4280, 15510, 12480, 15770)
+        stretch(op, pick(op, range(0, 13, 2)), 11700)
+        strap(c, op, pick(op, range(1, 13, 2)), 13800)
+        gate_bar(c, dummy_b, "top")
+        stretch(dummy_b, (0, 1), 11700)
+        stretch(dummy_b, (0, 1), 15770)
+        park_bar = gate_bar(c, park, "top")
+        stretch(park, [park.outer(1)], 11700)
+        strip_via(c, park, park.outer(0), 12800)
+        via(c, at(s, u_park), 12800, 2, 3)
+        vwire(c, 3, at(s, u_park), 12800, 15640)
+        via(c, at(s, u_park), 15640, 1, 3)
+        via(c, park_bar.center().x, 13640, 1, 2)
+
+        # output nmos and dummy
+        on = place(s, "nmos", 2250, y_nmos, 12, 1, 12)
+        dummy_d = place(s, "nmos", 19410, y_nmos, 1, 1, 1)
+        gate_bar(c, on, "top")
+        stretch(on, pick(on, range(0, 13, 2)), 850)
+        strap(c, on, pick(on, range(1, 13, 2)), 2200)
+        gate_bar(c, dummy_d, "top")
+        rect(METAL[1], s, 19750, 2910, 21020, 3170)
+        stretch(dummy_d, [dummy_d.outer(0)], 3170)
+        stretch(dummy_d, (0, 1), 850)
+
+        # output down to the bottom edge
+        via(c, at(s, u_out), 13800, 2, 3)
+        via(c, at(s, u_out), 2200, 2, 3)
+        vwire(c, 3, at(s, u_out), 0, 13800)
+        edge_pin(at(s, u_out) - 300, at(s, u_out) + 300, 300, "out" + half)
+
+        # low node down to the nmos gates, high node from the top
+        via(c, at(s, u_low), y_low, 2, 3)
+        via(c, at(s, u_low), 3040, 1, 3)
+        vwire(c, 3, at(s, u_low), 3040, top)
+        edge_pin(at(s, u_low) - 300, at(s, u_low) + 300, top - 300, "low_" + half)
+        via(c, at(s, u_high), y_high, 2, 3)
+        vwire(c, 3, at(s, u_high), y_high, top)
+        edge_pin(at(s, u_high) - 300, at(s, u_high) + 300, top - 300, "high_" + half)
+
+        # substrate return between the row ties
+        vwire(c, 3, at(s, u_vss), 850, 16400)
+        via(c, at(s, u_vss), 850, 1, 3)
+
+    # SHARED WELLS AND TIES
+    box(c, NWELL, xc - 14000, 11210, xc + 14000, 15610)          # vdd_out
+    tap(c, xc - 13690, 11450, xc + 13690, 11850, well=True)
+    box(c, NWELL, xc - 4260, y_centre - 310, xc + 4490, y_centre + 5310)  # vdd
+    tap(c, xc - 4020, y_centre, xc - 3520, y_centre + 5000, well=True)
+    box(c, NWELL, xc - 2180, y_pairs - 310, xc + 2180, y_pairs + 4310)      # vhref
+    for x0 in (xc - 1940, xc + 1440):
+        t = tap(c, x0, y_pairs, x0 + 500, y_pairs + 4000, well=True)
+        box(c, METAL[1], t.left, 17270, t.right, t.bottom)
+    tap(c, xc - 29300, 600, xc + 29300, 1100)
+
+    # PMOS REPLICA
+    rfp = mos(c, "pmos", xc - 1030, y_pairs, 8, 0.5, 2)
+    bar = gate_bar(c, rfp, "top")
+    stretch(rfp, [1], bar.top)
+    stretch(rfp, [0, 2], 17270)
+    box(c, METAL[1], xc - 1920, 17270, xc + 1920, 17530)
+    box(c, METAL[1], xc - 130, 15510, xc + 130, 17530)            # vhref down to xrp
+    rise(xc, bar.top, y_vfp)
+
+    rp = mos(c, "pmos", xc - 440, y_pmos, 3, 0.2, 1)
+    bar = gate_bar(c, rp, "top")
+    stretch(rp, [0], bar.top)
+    stretch(rp, [1], 11700)
+    strip_via(c, rp, 0, 12800)
+
+    # PARKING OF VHREF AND VFP
+    park_vhref = mos(c, "pmos", xc - 1950, y_pmos, 1, 0.13, 1)
+    park_vfp = mos(c, "pmos", xc + 1140, y_pmos, 1, 0.13, 1)
+    for m in (park_vhref, park_vfp):
+        bar = gate_bar(c, m, "top")
+        via(c, bar.center().x, 13640, 1, 2)
+        stretch(m, [0], 11700)
+        strip_via(c, m, 1, 12800)
+    hwire(c, 2, xc - 1440, xc - 140, 12800)                       # vhref
+    hwire(c, 2, xc + 1650, xc + u_vfp, 12800)                     # vfp
+    hwire(c, 2, at(-1, u_park), at(1, u_park), 13640)             # pd_c to the parking gates
+
+    # SLEEP HEADER
+    head = mos(c, "pmos", xc - 3070, y_centre, 40, 0.35, 8)
+    rns = mos(c, "pmos", xc + 3370, y_centre, 4, 0.13, 1)
+    gate_bar(c, head, "bottom")
+    gate_bar(c, rns, "bottom")
+    box(c, METAL[1], xc + 2700, y_centre - 470, xc + 3600, y_centre - 210)
+    stretch(head, range(1, 9, 2), 11700)
+    for i in range(0, 9, 2):
+        strip_via(c, head, i, 4700)
+    via(c, xc - 3770, 4700, 1, 2)
+    hwire(c, 2, 1000, xc + 3070, 4700, 500)                       # vdd
+    strip_via(c, rns, 1, 5000)
+    hwire(c, 2, xc + 3880, width - 500, 5000)                     # vfn_in
+    via(c, xc + 3775, y_centre - 340, 1, 2)
+    hwire(c, 2, xc + 3580, width - 500, y_centre - 340)                 # pd_t
+
+    # NMOS REPLICA
+    rfn = mos(c, "nmos", xc - 7250, y_centre, 4, 2, 1)
+    rfs = mos(c, "nmos", xc - 8360, y_centre, 4, 0.13, 1)
+    rps = mos(c, "nmos", xc + 4800, y_centre, 4, 0.13, 1)
+    bar = gate_bar(c, rfn, "top")
+    stretch(rfn, [1], bar.top)
+    box(c, METAL[1], xc - 4910, bar.bottom, xc - 4640, bar.top)
+    via(c, xc - 5200, 8440, 1, 2)
+    strap(c, rfn, (0,), 6000)
+    strip_via(c, rfs, 1, 6000)
+    hwire(c, 2, xc - 7850, xc - 6950, 6000)                       # rfs
+    strip_via(c, rfs, 0, 7000)
+    hwire(c, 2, xc - 8360, xc - 1290, 7000)                       # vlref
+    for m in (rfs, rps):
+        bar = gate_bar(c, m, "top")
+        rise(bar.center().x, bar.top, 9000)
+    hwire(c, 2, xc - 8140, xc + 5390, 9000)                       # pd_c
+    strip_via(c, rps, 0, 6000)
+    hwire(c, 2, xc + u_vfp, xc + 5100, 6000)                      # vfp
+    strip_via(c, rps, 1, 7000)
+    hwire(c, 2, xc + 5310, width - 500, 7000)                     # vfp_in
+    strip_via(c, rns, 0, 8440)
+    hwire(c, 2, xc - 5200, xc + 3670, 8440)                       # vfn
+
+    # NMOS REPLICA OF THE OUTPUT AND ITS PARKING
+    rn = mos(c, "nmos", xc - 840, y_nmos, 1, 1, 1)
+    bar = gate_bar(c, rn, "top")
+    box(c, METAL[1], xc - 770, bar.bottom, bar.left, bar.top)
+    stretch(rn, [0], bar.top)
+    stretch(rn, [1], 850)
+    park_vlref = mos(c, "nmos", xc - 1950, y_nmos, 1, 0.13, 1)
+    park_vfn = mos(c, "nmos", xc + 1140, y_nmos, 1, 0.13, 1)
+    stretch(park_vlref, [0], 850)
+    stretch(park_vfn, [1], 850)
+    for m in (park_vlref, park_vfn):
+        bar = gate_bar(c, m, "top")
+        vwire(c, 1, bar.center().x, bar.top - 100, y_centre - 340)
+    strip_via(c, rn, 0, 2200)
+    strip_via(c, park_vlref, 1, 2200)
+    hwire(c, 2, xc - 1440, xc - 540, 2200)                        # vlref
+    strip_via(c, park_vfn, 0, 2200)
+    hwire(c, 2, xc, xc + 1440, 2200)                              # vfn
+
+    # CENTRE VERTICALS
+    for y in (y_pdc, 13640, 9000):
+        via(c, xc - u_pdc, y, 2, 3)
+    vwire(c, 3, xc - u_pdc, 9000, y_pdc)
+    for y in (y_vfp, 12800, 6000):
+        via(c, xc + u_vfp, y, 2, 3)
+    vwire(c, 3, xc + u_vfp, 6000, y_vfp)
+    for y in (y_vfn, 8440, 2200):
+        via(c, xc, y, 2, 3)
+    vwire(c, 3, xc, 2200, top)
+    edge_pin(xc - 300, xc + 300, top - 300, "vfn")
+    for y in (7000, 2200):
+        via(c, xc - 1290, y, 2, 3)
+    vwire(c, 3, xc - 1290, 2200, 7000)
+
+    # BUSES ABOVE THE FLOATING PAIRS
+    tab_l, tab_r = 9500, width - 9500
+    hwire(c, 2, tab_l, at(1, 8880) + 150, y_vfp)
+    hwire(c, 2, 500, at(1, 15360) + 150, y_pdc)
+    hwire(c, 2, at(-1, 22760) - 150, tab_r, y_vfn)
+
+    # DECOUPLING CAPACITORS (vfp to vdd left, vfn to vss right)
+    # The top plate lands on Metal5 just above its own plate and climbs to its bus on Metal3,
+    # which keeps Metal5 next to the capacitors, clear of the routing above.
+    for x0, tab, y_tab in ((2500, tab_l, y_vfp), (width - 2500 - 12900, tab_r, y_vfn)):
+        pcell(c, "cmim", x0, 4000, w="12.9u", l="12.9u")
+        box(c, METAL[6], tab - 820, 16000, tab + 820, 18900)
+        via(c, tab, 18900, 3, 6)
+        vwire(c, 3, tab, 18900, y_tab)
+        via(c, tab, y_tab, 2, 3)
+    box(c, METAL[5], 700, 4400, 1950, 5000)
+    via(c, 1000, 4700, 2, 5)
+    box(c, METAL[5], width - 1950, 9700, width - 700, 10300)
+    via(c, width - 1000, 10000, 2, 5)
+    via(c, at(1, u_vss), 10000, 2, 3)
+    hwire(c, 2, at(1, u_vss), width - 1000, 10000, 500)           # vss
+
+    # SIDE PINS
+    edge_pin(0, 1190, 4700, "vdd", 2000)
+    via(c, 500, y_pdc, 2, 3)
+    edge_pin(0, 1000, y_pdc, "pd_c")
+    edge_pin(width - 1190, width, 10000, "vss", 2000)
+    for y, net in ((y_centre - 340, "pd_t"), (5000, "vfn_in"), (7000, "vfp_in")):
+        via(c, width - 500, y, 2, 3)
+        edge_pin(width - 1000, width, y, net)
+    return c
+
+
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/amplifier.gds"
+    args = sys.argv[1:]
+    block = None
+    if args[:1] == ["--block"]:
+        block, args = args[1], args[2:]
+    out = args[0] if args else "build/layout/amplifier.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    top = demo()
-    LY.write(out)
+    if block is None:
+        top = demo()
+        LY.write(out)
+    else:
+        top = globals()["draw_" + block]()
+        LY.write(out)

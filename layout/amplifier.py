@@ -179,8 +179,289 @@ def demo():
     return c
 
 
+# MILLER TRIM
+
+
+def narrow_mos(cell, kind, x, y, w, l):
+    """mos() for a channel narrower than its contacts: the kit widens the Activ under each strip,
+    so the strips are taken from the placed cell and the Activ returned is its whole outline."""
+    m = mos(cell, kind, x, y, w, l)
+    inst = [i for i in cell.each_inst() if i.trans == db.Trans(x, y)][-1]
+
+    def boxes(spec):
+        found = {s.shape().box.transformed(s.trans()).transformed(inst.trans).to_s(): None
+                 for s in inst.cell.begin_shapes_rec(layer(spec)) if s.shape().is_box()}
+        return sorted((db.Box.from_s(k) for k in found), key=lambda b: (b.left, b.bottom))
+
+    outline = db.Box()
+    for b in boxes(ACTIV):
+        outline += b
+    strips = [b for b in boxes(METAL[1]) if b.overlaps(outline)]
+    # The gate bar is placed from a channel edge moved out by 30 nm: its poly then meets the
+    # gate ends, and its Metal1 bar still clears the contact strips.
+    act = db.Box(outline.left, m.act.bottom - 30, outline.right, m.act.top + 30)
+    return Mos(strips, m.gates, act)
+
+
+def gate_bar_padded(cell, m, side="top"):
+    """gate_bar() with poly and Metal1 carried 100 nm past the outer contacts, which stick out of
+    the bar's ends on short multi-finger gates."""
+    bar = gate_bar(cell, m, side)
+    sign = 1 if side == "top" else -1
+    edge = m.act.top if side == "top" else m.act.bottom
+    box(cell, GATPOLY, bar.left - 100, edge + sign * 150, bar.right + 100, edge + sign * 450)
+    return box(cell, METAL[1], bar.left - 100, bar.bottom, bar.right + 100, bar.top)
+
+
+def gate_stub(cell, bar, y):
+    """A Metal1 stub from a gate bar to a Metal2 track at height y, with its Via1."""
+    x = bar.center().x
+    if y > bar.center().y:
+        box(cell, METAL[1], x - 130, bar.bottom, x + 130, y + 145)
+    else:
+        box(cell, METAL[1], x - 130, y - 145, x + 130, bar.top)
+    box(cell, VIA[1], x - 95, y - 95, x + 95, y + 95)
+    return x
+
+
+def draw_miller_trim():
+    c = LY.create_cell("miller_trim")
+    px, py = 10000, 12480                         # unit pitch: columns, and rows with a channel between
+    ring = 5 * px // 2                            # centre line to the dummy ring's column centres
+    xc = ring + 27780
+    width = 2 * xc
+    half = 4080                                   # half a unit MIM
+
+    def ux(j):
+        return xc + px * j - 3 * px // 2
+
+    def uy(i):
+        return 2600 + (4 - i) * py + half
+
+    def gap(k):                                   # centre of the row gap above row k
+        return uy(k - 1) - half - 2160
+
+    # UNIT ARRAY
+    # Rows -1 and 4 and columns -1 and 4 are the dummy ring; d marks an inner dummy.
+    # Each bit's p units and n units are mirror images about the centre line, and every
+    # group of two or four units has its centroid at the array centre.
+    grid = [["p2", "n2", "p2", "n2"],
+            ["n0", "p1", "n1", "p0"],
+            ["d", "n1", "p1", "d"],
+            ["n2", "p2", "n2", "p2"]]
+
+    def role(i, j):
+        return grid[i][j] if 0 <= i <= 3 and 0 <= j <= 3 else "d"
+
+    for i in range(-1, 5):
+        for j in range(-1, 5):
+            pcell(c, "cmim", ux(j) - half, uy(i) - half, w="8.16u", l="8.16u")
+
+    # OUTPUT CHANNELS
+    # TopMetal1 channels run in the row gaps, alternately outp (even) and outn (odd), so every
+    # unit reaches its own output through a short stub without crossing the other one.
+    spine = {"p": xc - ring - 6240, "n": xc + ring + 6240}
+    reach = {}
+    plates = []                                   # (net, line x, unit row)
+    offsets = [-2700, -900, 900, 2700]            # plate lines of a column, wide apart to cut p-n coupling
+    for i in range(4):
+        for j in range(4):
+            r = role(i, j)
+            if r == "d":
+                continue
+            side, bit = r[0], int(r[1])
+            up = (side == "p") == (i % 2 == 0)
+            k = i if up else i + 1
+            if up:
+                box(c, METAL[6], ux(j) - 1000, uy(i) + 3000, ux(j) + 1000, gap(k))
+            else:
+                box(c, METAL[6], ux(j) - 1000, gap(k), ux(j) + 1000, uy(i) - 3000)
+            reach.setdefault(k, []).append(ux(j))
+            sign = 1 if j < 2 else -1
+            plates.append((f"plate{bit}_{side}", ux(j) + sign * offsets[i], i))
+    for k, xs in reach.items():
+        if k % 2 == 0:
+            hwire(c, 6, spine["p"] - 820, max(xs) + 1000, gap(k), 1640)
+        else:
+            hwire(c, 6, min(xs) - 1000, spine["n"] + 820, gap(k), 1640)
+    stack_y = uy(-1) + half + 1840               # spine to Metal3, above the ring
+    for side, parity in (("p", 0), ("n", 1)):
+        low = min(gap(k) for k in reach if k % 2 == parity)
+        vwire(c, 6, spine[side], low - 820, stack_y + 820, 1640)
+        via(c, spine[side], stack_y, 3, 6)
+
+    # DUMMY RING
+    # Every dummy has both plates on vss: Metal5 joins the ring, and each TopMetal1 plate
+    # drops through a TopVia1 onto it, outside the MIM, where no channel passes.
+    for i in range(-1, 4):
+        for j in (-1, 4):
+            box(c, METAL[5], ux(j) - 4680, uy(i + 1) + 4680, ux(j) + 4680, uy(i) - 4680)
+    for j in range(-1, 4):
+        for i in (-1, 4):
+            box(c, METAL[5], ux(j) + 4680, uy(i) - 4680, ux(j + 1) - 4680, uy(i) + 4680)
+    for j, inner in ((-1, 0), (4, 3)):
+        left, right = sorted((ux(j), ux(inner)))
+        box(c, METAL[5], left + 4680, uy(2) - 4680, right - 4680, uy(2) + 4680)
+        box(c, METAL[6], left + 3000, uy(2) - 820, right - 3000, uy(2) + 820)
+    for j in range(-1, 5):
+        for i, sign in ((-1, 1), (4, -1)):
+            edge = uy(i) + sign * half
+            y = edge + sign * 1200
+            box(c, METAL[5], ux(j) - 500, edge, ux(j) + 500, y + sign * 310)
+            box(c, METAL[6], ux(j) - 820, edge - sign * 1080, ux(j) + 820, y + sign * 820)
+            via(c, ux(j), y, 5, 6)
+    for j, gaps in ((-1, (1, 3)), (4, (0, 2, 4))):
+        for k in gaps:
+            box(c, METAL[6], ux(j) - 820, uy(k) + 3000, ux(j) + 820, uy(k - 1) - 3000)
+            via(c, ux(j), gap(k), 5, 6)
+
+    # FIXED CAPACITORS AND NULLING RESISTORS
+    fixed_y = 52360
+    fixed_x = ring + 5880                         # centre line to the near MIM edge
+    pcell(c, "cmim", xc - fixed_x - 20800, fixed_y, w="20.8u", l="20.8u")
+    pcell(c, "cmim", xc + fixed_x, fixed_y, w="20.8u", l="20.8u")
+    zx = {"p": xc - fixed_x - 10120, "n": xc + fixed_x + 10120}
+    lowx = {"p": zx["p"] - 5160, "n": zx["n"] + 5160}
+    res_y = 74800
+    pcell(c, "rppd", zx["p"] - 280, res_y, rot=1, w="1u", l="4.6u")
+    pcell(c, "rppd", lowx["n"] - 280, res_y, rot=1, w="1u", l="4.6u")
+    for side in "pn":
+        via(c, zx[side], fixed_y + 20800 + 300, 3, 5)
+        via(c, zx[side], res_y + 500, 1, 3)
+        via(c, lowx[side], res_y + 500, 1, 3)
+
+    # SWITCH ROWS
+    # The pmos row sits under the nmos row; their source/drain strips meet in one band of
+    # Metal2 tracks between them, so the two rows are offset to keep strips apart.
+    y_ntap, y_p, y_n, y_ptap = 77000, 80500, 88300, 93700
+    top = 94500
+    track = {"vdd": 81900, "vss": 82500, "plate0_n": 83100, "plate1_n": 83700, "plate2_n": 84300,
+             "outp": 84900, "outn": 84900, "plate2_p": 85500, "plate1_p": 86100, "plate0_p": 86700,
+             "z_p": 87300, "z_n": 87300}
+    gate_n = {"trim0": 90000, "trim1": 90600, "trim2": 91200,
+              "trim0_b": 91800, "trim1_b": 92400, "trim2_b": 93000}
+    gate_p = {"trim0": 79400, "trim1": 78800, "trim2": 78200}
+
+    def port(b, net):
+        box(c, METAL[3], b.left, b.bottom, b.right, b.top)
+        pin(c, 3, b, net)
+
+    taps = {}                                     # (track y, net) -> x of every connection
+
+    def on(y, net, x):
+        taps.setdefault((y, net), []).append(x)
+
+    switches = [  # kind, w, fingers, p side Activ x from the centre line, strips left to right, gate, bit
+        ("nmos", 2.4, 4, -22000, ["z", "plate", "z", "plate", "z"], "trim{k}", 2),
+        ("nmos", 1.2, 2, -18000, ["z", "plate", "z"], "trim{k}", 1),
+        ("nmos", 0.6, 1, -15000, ["z", "plate"], "trim{k}", 0),
+        ("nmos", 0.3, 1, -12000, ["out", "plate"], "trim{k}_b", 2),
+        ("nmos", 0.3, 1, -9500, ["out", "plate"], "trim{k}_b", 1),
+        ("nmos", 0.3, 1, -7000, ["out", "plate"], "trim{k}_b", 0),
+        ("pmos", 0.6, 1, -13300, ["out", "plate"], "trim{k}", 2),
+        ("pmos", 0.6, 1, -10800, ["out", "plate"], "trim{k}", 1),
+        ("pmos", 0.6, 1, -8300, ["out", "plate"], "trim{k}", 0)]
+    for kind, w, ng, x, roles, gate, bit in switches:
+        span = 510 * ng + 300
+        y = y_n if kind == "nmos" else y_p
+        for side in "pn":
+            left = xc + x if side == "p" else xc - x - span
+            m = mos(c, kind, left, y, w, 0.13, ng)
+            nets = {"z": f"z_{side}", "plate": f"plate{bit}_{side}", "out": f"out{side}"}
+            order = roles if side == "p" else roles[::-1]
+            for n, r in enumerate(order):
+                net = nets[r]
+                on(track[net], net, strip_via(c, m, n, track[net]))
+            net = gate.format(k=bit)
+            if kind == "nmos":
+                on(gate_n[net], net, gate_stub(c, gate_bar_padded(c, m, "top"), gate_n[net]))
+            else:
+                on(gate_p[net], net, gate_stub(c, gate_bar_padded(c, m, "bottom"), gate_p[net]))
+
+    # TRIM COMPLEMENTS
+    for bit, base in enumerate((xc - 1890, xc - 690, xc + 510)):
+        net, inverse = f"trim{bit}", f"trim{bit}_b"
+        n = narrow_mos(c, "nmos", base, y_n, 0.15, 0.13)
+        p = mos(c, "pmos", base + 60, y_p, 0.3, 0.13)
+        on(track["vss"], "vss", strip_via(c, n, 0, track["vss"]))
+        on(track["vdd"], "vdd", strip_via(c, p, 0, track["vdd"]))
+        strip_via(c, n, 1, y_n - 300)
+        via(c, n.x(1), y_n - 300, 2, 3)
+        strip_via(c, p, 1, y_p + 700)
+        via(c, p.x(1), y_p + 700, 2, 3)
+        x = base + 690
+        vwire(c, 3, x, y_p + 700, gate_n[inverse])
+        via(c, x, gate_n[inverse], 2, 3)
+        on(gate_n[inverse], inverse, x)
+        on(gate_n[net], net, gate_stub(c, gate_bar_padded(c, n, "top"), gate_n[net]))
+        on(gate_p[net], net, gate_stub(c, gate_bar_padded(c, p, "bottom"), gate_p[net]))
+    # The three pmos sit closer than the pSD space, so one implant covers them all.
+    box(c, PSD, xc - 1890 + 60 - 180, y_p - 300, xc + 510 + 60 + 990, y_p + 600)
+
+    # SUPPLIES
+    tap(c, 3000, y_ptap, width - 500, y_ptap + 500)
+    tap(c, 3000, y_ntap, width - 500, y_ntap + 500, well=True)
+    box(c, NWELL, 2500, y_ntap - 300, width, y_p + 910)
+    for x, y, net, end in ((xc - 3000, track["vss"], "vss", y_ptap + 250),
+                           (xc + 3000, track["vdd"], "vdd", y_ntap + 250)):
+        via(c, x, y, 2, 3)
+        vwire(c, 3, x, y, end)
+        via(c, x, end, 1, 3)
+        on(y, net, x)
+    for x in (ux(-1), ux(4)):                     # dummy ring to the substrate tie
+        via(c, x, uy(-1), 3, 5)
+        vwire(c, 3, x, uy(-1), y_ptap + 250)
+        via(c, x, y_ptap + 250, 1, 3)
+
+    # PLATE, ZERO AND OUTPUT LINES
+    for net, x, i in plates:
+        via(c, x, uy(i), 3, 5)
+        vwire(c, 3, x, uy(i), track[net])
+        via(c, x, track[net], 2, 3)
+        on(track[net], net, x)
+    for side in "pn":
+        vwire(c, 3, zx[side], fixed_y + 20800 + 300, track[f"z_{side}"])
+        via(c, zx[side], track[f"z_{side}"], 2, 3)
+        on(track[f"z_{side}"], f"z_{side}", zx[side])
+        vwire(c, 3, spine[side], stack_y, top)
+        via(c, spine[side], track[f"out{side}"], 2, 3)
+        on(track[f"out{side}"], f"out{side}", spine[side])
+        vwire(c, 3, lowx[side], res_y + 500, top)
+
+    # TRIM INPUTS
+    # Each pin runs in from the edge where the risers nearer the edge have ended.
+    for bit in range(3):
+        x, net = 400 + 800 * bit, f"trim{bit}"
+        vwire(c, 3, x, gate_p[net], gate_n[net])
+        via(c, x, gate_p[net], 2, 3)
+        via(c, x, gate_n[net], 2, 3)
+        on(gate_p[net], net, x)
+        on(gate_n[net], net, x)
+        y = ((gate_p[net] + gate_n[net]) // 2, gate_n[net] + 50, gate_p[net] - 50)[bit]
+        port(db.Box(0, y - 250, x + 190, y + 250), net)
+
+    for (y, net), xs in taps.items():
+        hwire(c, 2, min(xs) - 300, max(xs) + 300, y)
+
+    # PINS
+    for net, x in (("low_p", lowx["p"]), ("outp", spine["p"]), ("outn", spine["n"]), ("low_n", lowx["n"])):
+        port(db.Box(x - 300, top - 600, x + 300, top), net)
+    via(c, width - 800, y_ptap + 250, 1, 3)
+    via(c, width - 800, y_ntap + 250, 1, 3)
+    port(db.Box(width - 1000, top - 2000, width, top), "vss")
+    port(db.Box(width - 1000, y_ntap - 750, width, y_ntap + 1250), "vdd")
+
+    bounds = c.bbox()
+    c.transform(db.Trans(-bounds.left, -bounds.bottom))
+    return c
+
+
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/amplifier.gds"
+    args = sys.argv[1:]
+    block = None
+    if args[:1] == ["--block"]:
+        block, args = args[1], args[2:]
+    out = args[0] if args else "build/layout/amplifier.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    top = demo()
+    top = {"miller_trim": draw_miller_trim}[block]() if block else demo()
     LY.write(out)

@@ -179,8 +179,494 @@ def demo():
     return c
 
 
+
+# FOLDED CASCODE
+
+FC_CX = 46000     # centre line; the p side is drawn to the left of it, the n side mirrored to the right
+FC_TOP = 61000    # top edge
+
+
+def fc_x(side, u):
+    return FC_CX + side * u
+
+
+def fc_mos(c, kind, side, u, y, w, l, ng=1):
+    """Places a transistor u nm from the centre line: side -1 left, +1 right, 0 centred on u."""
+    width = ng * (round(l * 1000) + 380) + 300
+    x = {-1: FC_CX - u - width, 1: FC_CX + u, 0: FC_CX + u - width // 2}[side]
+    return mos(c, kind, x, y, w, l, ng)
+
+
+def fc_pin(c, x, y, net, w=600):
+    """A square Metal3 port on a line end at an edge of the block."""
+    y0 = y - w if y > 0 else 0
+    b = db.Box(x - w // 2, y0, x + w // 2, y0 + w)
+    box(c, METAL[3], b.left, b.bottom, b.right, b.top)
+    pin(c, 3, b, net)
+
+
+def fc_res(c, name, u, w, l, y0):
+    """A poly resistor bar whose body spans u .. u+w from the centre line (u may be negative)."""
+    pcell(c, name, FC_CX + u, y0, w=f"{w}u", l=f"{l}u")
+    return FC_CX + u + w * 500
+
+
+def fc_ext(c, m, i, y):
+    """Stretches strip i of m in Metal1 to reach height y."""
+    s = m.strips[i]
+    box(c, METAL[1], s.left, min(s.bottom, y), s.right, max(s.top, y))
+
+
+def fc_route(c, xh, top, y, xd, yd):
+    """Metal2 from a resistor head at (xh, top) down to height y, across to xd and down to a strip via at yd."""
+    via(c, xh, top, 1, 2)
+    vwire(c, 2, xh, y - 130, top)
+    hwire(c, 2, min(xh, xd) - 130, max(xh, xd) + 130, y)
+    vwire(c, 2, xd, yd - 150, y + 130)
+
+
+def fc_psd(c, first, last):
+    """One pSD region over a row of pmos devices, so that the gaps between them leave no notch."""
+    box(c, PSD, first.act.left - 180, min(first.act.bottom, last.act.bottom) - 300,
+        last.act.right + 180, max(first.act.top, last.act.top) + 300)
+
+
+def draw_folded_cascode():
+    c = LY.create_cell("folded_cascode")
+    X = fc_x
+
+    # ROW P: TOP SOURCES AND PMOS CASCODES
+    yp = 1600
+    casp, cmo = {}, {}
+    for s in (-1, 1):
+        casp[s] = fc_mos(c, "pmos", s, 13000, yp, 16, 0.5, 4)
+        cmo[s] = fc_mos(c, "pmos", s, 5000, yp, 32, 0.5, 8)
+    xcmd = fc_mos(c, "pmos", 1, 1500, yp, 8, 0.5, 2)
+    rst_hp = fc_mos(c, "pmos", 0, 0, 2600, 2, 0.13)
+    park_cmd = fc_mos(c, "pmos", -1, 1500, yp, 1, 0.13)
+    box(c, NWELL, X(-1, 19000), 0, X(1, 19000), 6400)
+    for s in (-1, 1):
+        fc_psd(c, *sorted((casp[s], cmo[s]), key=lambda m: m.act.left))
+    tap(c, X(-1, 18500), 300, X(1, 18500), 700, well=True)
+    box(c, METAL[1], X(-1, 45000), 320, X(-1, 18400), 680)            # well tie to the vdd trunk
+    via(c, X(-1, 45000), 500, 1, 3)
+
+    for s in (-1, 1):
+        strap(c, casp[s], "odd", 4100)                                # high
+        strap(c, casp[s], "even", 5100)                               # top
+        strap(c, cmo[s], "odd", 5100)
+        hwire(c, 2, casp[s].x(2 - 2 * s), cmo[s].x(4 + 3 * s), 5100)  # top joins the two straps
+        strap(c, cmo[s], "even", 2100)                                # top source
+        via(c, X(s, 6000), 2100, 2, 3)
+        hwire(c, 2, X(s, 16000), X(s, 110), 4100)                     # high to the reset switches
+        via(c, X(s, 15000), 4100, 2, 3)
+        vwire(c, 3, X(s, 15000), 0, 4100)
+        bar = gate_bar(c, casp[s])
+        via(c, casp[s].x(2), bar.center().y, 1, 4)                    # vbpc
+        bar = gate_bar(c, cmo[s])
+        via(c, X(s, 8000), bar.center().y, 1, 2)                      # cmd
+        vwire(c, 3, X(s, 6000), 2100, 16320)                          # top source up to its resistor
+
+    # reset switch of the high nodes, pmos half
+    strip_via(c, rst_hp, 0, 4100)
+    strip_via(c, rst_hp, 1, 4100)
+    bar = gate_bar(c, rst_hp, "bottom")
+    via(c, FC_CX, bar.center().y, 1, 4)
+    hwire(c, 4, X(-1, 43400), FC_CX, bar.center().y)                  # rst_c
+
+    # mirror diode and its sleep park
+    bar = gate_bar(c, xcmd)
+    box(c, METAL[1], xcmd.strips[1].left, xcmd.act.top, xcmd.strips[1].right, bar.top)
+    via(c, xcmd.x(1), bar.center().y, 1, 2)
+    strap(c, xcmd, "even", 2100)
+    via(c, xcmd.x(2), 2100, 2, 4)
+    hwire(c, 4, xcmd.x(2), X(1, 18100), 2100)                         # scmd
+    via(c, X(1, 18100), 2100, 3, 4)
+    vwire(c, 3, X(1, 18100), 2100, 16320)
+    hwire(c, 2, X(-1, 13630) - 190, X(1, 12000), 5940)                # cmd track
+    bar = gate_bar(c, park_cmd, "bottom")
+    via(c, park_cmd.x(0) + 255, bar.center().y, 1, 4)
+    hwire(c, 4, X(-1, 40700), park_cmd.x(0) + 255, bar.center().y)    # pd_c
+    fc_ext(c, park_cmd, 1, 5940)
+    strip_via(c, park_cmd, 1, 5940)
+    tap(c, X(-1, 3300), yp, X(-1, 2700), yp + 1000, well=True)
+    box(c, METAL[1], X(-1, 2800), 1950, park_cmd.x(0), 2250)
+    box(c, METAL[1], X(-1, 3100), 600, X(-1, 2900), yp + 100)
+    hwire(c, 4, X(-1, 26000), X(1, 14910), 5940)                      # vbpc
+    via(c, X(-1, 26000), 5940, 3, 4)
+
+    # SUBSTRATE TIES OF THE NMOS ROWS
+    for y in (7000, 14500):
+        tap(c, X(-1, 25000), y, X(1, 45000), y + 400)
+        via(c, X(1, 45000), y + 200, 1, 3)
+
+    # ROW A: NMOS CASCODES, RESET AND PARKING OF THE LOW NODES, COMMON-MODE STACK
+    ya = 7900
+    for s in (-1, 1):
+        m = fc_mos(c, "nmos", s, 4500, ya, 16, 0.5, 8)
+        strap(c, m, "odd", 8400)                                      # low
+        hwire(c, 2, X(s, 5600), X(s, 110), 8400)
+        via(c, X(s, 10000), 8400, 2, 3)
+        vwire(c, 3, X(s, 10000), 0, 8400)
+        strap(c, m, "even", 9400)                                     # fold
+        via(c, X(s, 8800), 9400, 2, 3)
+        bar = gate_bar(c, m)
+        via(c, X(s, 7500), bar.center().y, 1, 4)                      # vbnc
+        park = fc_mos(c, "nmos", s, 1400, ya, 1, 0.13)
+        inner, outer = (1, 0) if s < 0 else (0, 1)
+        strip_via(c, park, inner, 8400)
+        fc_ext(c, park, outer, 7200)
+        bar = gate_bar(c, park)
+        via(c, park.x(0) + 255, bar.center().y, 1, 4)                 # pd_t
+    hwire(c, 4, X(-1, 7500), X(1, 27000), 10240)                      # vbnc
+    hwire(c, 4, X(-1, 41600), X(1, 1655), 9240)                       # pd_t
+    via(c, X(-1, 41600), 9240, 3, 4)
+    rst_l = fc_mos(c, "nmos", 0, 0, ya, 2, 0.13)
+    strip_via(c, rst_l, 0, 8400)
+    strip_via(c, rst_l, 1, 8400)
+    bar = gate_bar(c, rst_l)
+    via(c, FC_CX, bar.center().y, 1, 3)
+    vwire(c, 3, FC_CX, bar.center().y, 12340)
+
+    # reset switch of the high nodes, nmos half
+    rst_hn = fc_mos(c, "nmos", 0, 0, 11000, 1, 0.13)
+    bar = gate_bar(c, rst_hn)
+    via(c, FC_CX, bar.center().y, 1, 4)
+    hwire(c, 4, X(-1, 42500), FC_CX, bar.center().y)                  # rst_t
+    via(c, X(-1, 42500), bar.center().y, 3, 4)
+    for s, i in ((-1, 0), (1, 1)):
+        strip_via(c, rst_hn, i, 11500)
+        hwire(c, 2, X(s, 1030), rst_hn.x(i) - s * 145, 11500)
+        via(c, X(s, 900), 11500, 2, 3)
+        via(c, X(s, 900), 4100, 2, 3)
+        vwire(c, 3, X(s, 900), 4100, 11500)
+
+    # common-mode control stack, on the p side
+    cas = fc_mos(c, "nmos", -1, 12600, ya, 4, 0.5, 2)
+    cm = fc_mos(c, "nmos", -1, 15260, ya, 4, 1, 2)
+    cmpd = fc_mos(c, "nmos", -1, 18920, ya, 4, 0.13, 2)
+    via(c, cas.x(1), 8400, 1, 3)                                      # cmd
+    vwire(c, 3, cas.x(1), 5940, 8400)
+    via(c, cas.x(1), 5940, 2, 3)
+    strap(c, cas, "even", 9400)                                       # scas
+    strip_via(c, cm, 1, 9400)
+    hwire(c, 2, cm.x(1) - 150, cas.x(2), 9400)
+    strap(c, cm, "even", 8400)                                        # scm
+    strip_via(c, cmpd, 1, 8400)
+    hwire(c, 2, cmpd.x(1) - 150, cm.x(2), 8400)
+    fc_ext(c, cmpd, 0, 7200)
+    fc_ext(c, cmpd, 2, 7200)
+    bar = gate_bar(c, cas)
+    via(c, cas.x(1), bar.center().y, 1, 3)                            # vcas
+    vwire(c, 3, cas.x(1), bar.center().y, 11000)
+    via(c, cas.x(1), 11000, 3, 4)
+    hwire(c, 4, cas.x(1), X(-1, 3000), 11000)
+    via(c, X(-1, 3000), 11000, 3, 4)
+    vwire(c, 3, X(-1, 3000), 0, 11000)
+    bar = gate_bar(c, cm)
+    via(c, cm.x(1), bar.center().y, 1, 3)                             # cmc
+    vwire(c, 3, cm.x(1), bar.center().y, FC_TOP)
+    bar = gate_bar(c, cmpd)
+    box(c, GATPOLY, bar.left - 100, cmpd.act.top + 150, bar.right + 100, cmpd.act.top + 450)
+    box(c, METAL[1], bar.left - 100, bar.bottom, bar.right + 100, bar.top)
+    via(c, cmpd.x(1), bar.center().y, 1, 4)                           # pd_c
+    hwire(c, 4, X(-1, 40700), cmpd.x(1), bar.center().y)
+    via(c, X(-1, 40700), bar.center().y, 3, 4)
+
+    # ROW B: FOLDING SINKS
+    yb = 11400
+    for s in (-1, 1):
+        m = fc_mos(c, "nmos", s, 4500, yb, 28, 1, 14)
+        strap(c, m, "odd", 11900)                                     # fold
+        via(c, X(s, 8800), 11900, 2, 3)
+        strap(c, m, "even", 12900)                                    # sink source
+        via(c, X(s, 13000), 12900, 2, 3)
+        vwire(c, 3, X(s, 13000), 12900, 16320)
+        bar = gate_bar(c, m)
+        via(c, X(s, 10500), bar.center().y, 1, 4)                     # vbn
+    hwire(c, 4, X(-1, 10500), X(1, 26000), 13740)
+    via(c, X(1, 26000), 13740, 3, 4)
+
+    # RESISTOR ROW
+    # Matched pairs sit symmetric about the tail resistor; plain poly bars close the row at each end.
+    y0 = 16600
+    res = {
+        "rtail": ("rppd", -3000, 6, 29), "rcmo_p": ("rppd", -8200, 4, 29), "rcmo_n": ("rppd", 4200, 4, 29),
+        "rsink_p": ("rppd", -16400, 7, 29), "rsink_n": ("rppd", 9400, 7, 29),
+        "rbpc": ("rhigh", -18100, 0.5, 27), "rbcp": ("rppd", -19800, 0.5, 29), "rrefp": ("rppd", -21500, 0.5, 29),
+        "rcmd": ("rppd", 17600, 1, 29), "rbnc": ("rhigh", 19800, 0.5, 27), "rbcn": ("rppd", 21500, 0.5, 29),
+        "rrefn": ("rppd", 23200, 0.5, 29),
+    }
+    xr = {k: fc_res(c, *v, y0=y0) for k, v in res.items()}
+    for u in (-23200, 24900):
+        box(c, GATPOLY, FC_CX + u, y0, FC_CX + u + 500, y0 + 29000)
+    yb_head, yt_head, yt_high = y0 - 280, y0 + 29280, y0 + 27280
+
+    # bottom heads
+    for s in (-1, 1):
+        via(c, X(s, 6000), yb_head, 1, 3)                             # top sources
+        via(c, X(s, 13000), yb_head, 1, 3)                            # sink sources
+    via(c, X(1, 18100), yb_head, 1, 3)                                # scmd
+    for k in ("rtail", "rbpc", "rbcp", "rrefp"):
+        via(c, xr[k] - (1500 if k == "rtail" else 0), yb_head, 1, 4)
+    hwire(c, 4, X(-1, 45000), xr["rtail"] - 1500, yb_head)            # vdd
+    via(c, X(-1, 45000), yb_head, 3, 4)
+    for k in ("rbnc", "rbcn", "rrefn"):
+        via(c, xr[k], yb_head, 1, 4)
+    hwire(c, 4, xr["rbnc"], X(1, 45000), yb_head)                     # vss
+    via(c, X(1, 45000), yb_head, 3, 4)
+
+    # top heads
+    for x in (X(-1, 6200), X(1, 6200), X(1, 18100)):
+        via(c, x, yt_head, 1, 3)
+        vwire(c, 3, x, yt_head, 46600)
+        via(c, x, 46600, 3, 4)
+    hwire(c, 4, X(-1, 45000), X(1, 18100), 46600)                     # vdd
+    via(c, X(-1, 45000), 46600, 3, 4)
+    for s in (-1, 1):
+        via(c, X(s, 12900), yt_head, 1, 3)
+        vwire(c, 3, X(s, 12900), yt_head, 47400)
+        via(c, X(s, 12900), 47400, 3, 4)
+    hwire(c, 4, X(-1, 12900), X(1, 45000), 47400)                     # vss
+    via(c, X(1, 45000), 47400, 3, 4)
+
+    # bias resistor heads to their devices, nested so that the Metal2 routes never cross
+    routes = {}
+    for s, names in ((-1, ("rbpc", "rbcp", "rrefp")), (1, ("rbnc", "rbcn", "rrefn"))):
+        for k, y in zip(names, (43000, 43600, 44200)):
+            top = yt_high if k in ("rbpc", "rbnc") else yt_head
+            routes[k] = (xr[k], top, y)
+
+    # LEFT BIAS: PMOS REFERENCE AND CASCODE GATE SOURCES
+    s = -1
+    bpc = fc_mos(c, "pmos", s, 27000, 40000, 2, 0.5)
+    park_bpc = fc_mos(c, "pmos", s, 27000, 36500, 1, 0.13)
+    bcp = fc_mos(c, "pmos", s, 30000, 36000, 4, 1)
+    bcp_pd = mos(c, "pmos", bcp.act.left, 41000, 1, 0.35)
+    refp = fc_mos(c, "pmos", s, 33000, 36000, 4, 1)
+    refp_pd = mos(c, "pmos", refp.act.left, 41000, 1, 0.35)
+    park_bp = fc_mos(c, "pmos", s, 36500, 36500, 1, 0.13)
+    box(c, NWELL, X(s, 38900), 35600, X(s, 26500), 42700)
+    tap(c, X(s, 38600), 36000, X(s, 38200), 42000, well=True)
+    box(c, METAL[1], X(s, 45000), 36020, X(s, 38400), 36400)
+    via(c, X(s, 45000), 36210, 1, 3)
+
+    for dev, pd, k in ((bcp, bcp_pd, "rbcp"), (refp, refp_pd, "rrefp")):
+        box(c, METAL[1], dev.strips[0].left, dev.act.top, dev.strips[0].right, pd.act.bottom)
+        fc_route(c, *routes[k], pd.x(1), 41500)
+        strip_via(c, pd, 1, 41500)
+        bar = gate_bar(c, pd)
+        box(c, METAL[1], pd.act.left - 300, bar.bottom, bar.right, bar.top)
+        via(c, pd.act.left - 100, bar.center().y, 1, 4)               # pd_t
+        bar = gate_bar(c, dev, "bottom")
+        via(c, bar.center().x, bar.center().y, 1, 2)                  # vbp
+    fc_ext(c, refp, 1, 35530)
+    box(c, METAL[1], refp.gates[0].right - 100, 35530, refp.strips[1].right, 35790)
+    hwire(c, 4, X(s, 41600), bcp_pd.act.left - 100, 42340)            # pd_t
+    via(c, X(s, 41600), 42340, 3, 4)
+    hwire(c, 2, park_bp.x(1) - 150, X(s, 12000) + 150, 35660)         # vbp
+    via(c, X(s, 12000), 35660, 2, 3)
+    vwire(c, 3, X(s, 12000), 35660, FC_TOP)
+    fc_ext(c, park_bp, 1, 35660)
+    strip_via(c, park_bp, 1, 35660)
+    via(c, bcp.x(1), 39200, 1, 4)                                     # vbnc
+    hwire(c, 4, bcp.x(1), X(1, 27000), 39200)
+
+    # cascode gate diode and its park
+    fc_route(c, *routes["rbpc"], bpc.x(1), 41500)
+    strip_via(c, bpc, 1, 41500)
+    bar = gate_bar(c, bpc, "bottom")
+    fc_ext(c, bpc, 0, bar.bottom)
+    box(c, METAL[1], bpc.strips[0].left, bar.bottom, X(s, 26000) - 155, bar.top)
+    via(c, X(s, 26000), bar.center().y, 1, 3)                         # vbpc
+    vwire(c, 3, X(s, 26000), 5940, bar.center().y)
+    via(c, X(s, 26000), 38500, 3, 4)
+    hwire(c, 4, X(s, 26000), X(1, 32020), 38500)
+    strip_via(c, park_bpc, 1, 37250)
+    hwire(c, 2, park_bpc.x(1) - 150, X(s, 26000), 37250)
+    via(c, X(s, 26000), 37250, 2, 3)
+    for p in (park_bpc, park_bp):
+        bar = gate_bar(c, p)
+        via(c, p.x(0) + 255, bar.center().y, 1, 4)                    # pd_c
+        strip_via(c, p, 0, 36650)
+    hwire(c, 4, X(s, 40700), X(1, 32275), 37840)
+    via(c, X(s, 40700), 37840, 3, 4)
+    hwire(c, 2, X(s, 38400) - 150, park_bpc.x(0) + 150, 36650)        # vdd
+    box(c, VIA[1], X(s, 38400) - 95, 36555, X(s, 38400) + 95, 36745)
+
+    # RIGHT BIAS: NMOS REFERENCE AND CASCODE GATE SINKS
+    s = 1
+    bnc = fc_mos(c, "nmos", s, 28000, 40000, 2, 0.5)
+    bcn = fc_mos(c, "nmos", s, 31000, 40000, 2, 1)
+    bcn_pd = mos(c, "nmos", bcn.act.left + 870, 38180, 1, 0.13)
+    refn = fc_mos(c, "nmos", s, 34000, 40000, 2, 1)
+    refn_cas = mos(c, "nmos", refn.act.left, 37000, 2, 0.5)
+    park_bnc = fc_mos(c, "nmos", s, 37000, 36000, 1, 0.13)
+    park_bn = fc_mos(c, "nmos", s, 37000, 38500, 1, 0.13)
+    tap(c, X(s, 38800), 35500, X(s, 39200), 42500)
+    box(c, METAL[1], X(s, 39000), 35520, X(s, 45000), 35900)
+    via(c, X(s, 45000), 35710, 1, 3)
+
+    for dev, k, i in ((bnc, "rbnc", 0), (bcn, "rbcn", 0), (refn, "rrefn", 1)):
+        fc_route(c, *routes[k], dev.x(i), 41500)
+        strip_via(c, dev, i, 41500)
+    bar = gate_bar(c, bnc, "bottom")                                  # vbnc diode
+    fc_ext(c, bnc, 1, bar.bottom)
+    box(c, METAL[1], X(s, 27000) - 155, bar.bottom, bnc.strips[1].right, bar.top)
+    via(c, X(s, 27000), bar.center().y, 1, 3)
+    vwire(c, 3, X(s, 27000), 10240, bar.center().y)
+    for y in (10240, 36660, 39200):
+        via(c, X(s, 27000), y, 3, 4)
+    vwire(c, 3, X(s, 27000), 39200, 39660, 380)
+    box(c, METAL[1], bcn.strips[1].left, bcn_pd.act.top, bcn.strips[1].right, bcn.act.bottom)
+    bar = gate_bar(c, bcn)
+    via(c, bcn.act.left + 1000, bar.center().y, 1, 4)                 # vbn
+    via(c, bcn_pd.x(0), 38500, 1, 4)                                  # vbpc
+    bar = gate_bar(c, bcn_pd, "bottom")
+    via(c, bcn_pd.x(0) + 255, bar.center().y, 1, 4)                   # pd_c
+    box(c, METAL[1], refn.strips[0].left, refn_cas.act.top, refn.strips[0].right, refn.act.bottom)
+    bar = gate_bar(c, refn)
+    via(c, refn.act.left + 900, bar.center().y, 1, 4)                 # vbn
+    via(c, refn_cas.x(1), 38000, 1, 3)
+    vwire(c, 3, refn_cas.x(1), 38000, 42340)
+    bar = gate_bar(c, refn_cas, "bottom")
+    via(c, refn_cas.act.left + 590, bar.center().y, 1, 4)             # vbnc
+    hwire(c, 4, X(s, 27000), park_bnc.x(0), 36660)
+    hwire(c, 4, X(s, 26000), park_bn.x(0), 42340)                     # vbn
+    via(c, X(s, 26000), 42340, 3, 4)
+    vwire(c, 3, X(s, 26000), 13740, FC_TOP)
+
+    # parks of vbn and vbnc
+    via(c, park_bnc.x(0), 36660, 1, 4)
+    via(c, park_bn.x(0), 39000, 1, 3)
+    vwire(c, 3, park_bn.x(0), 39000, 42340)
+    via(c, park_bn.x(0), 42340, 3, 4)
+    for p, y in ((park_bnc, 36500), (park_bn, 39000)):
+        box(c, METAL[1], p.strips[1].left, y - 100, X(s, 38900), y + 100)
+    bar = gate_bar(c, park_bnc)
+    via(c, park_bnc.x(0) + 255, bar.center().y, 1, 3)
+    hwire(c, 3, park_bnc.x(0) + 255, X(s, 38300) + 130, bar.center().y)
+    bar = gate_bar(c, park_bn, "bottom")
+    via(c, park_bn.x(0) + 255, bar.center().y, 1, 3)
+    hwire(c, 3, park_bn.x(0) + 255, X(s, 38300) + 130, bar.center().y)
+    vwire(c, 3, X(s, 38300), 37210, 53340)                            # pd_t
+    via(c, X(s, 38300), 53340, 3, 4)
+
+    # TAIL ROW
+    yt = 49000
+    half = {sd: fc_mos(c, "pmos", sd, 1845, yt, 24, 1, 6) for sd in (-1, 1)}
+    tpd = fc_mos(c, "pmos", 0, 0, yt, 12, 0.35, 3)
+    box(c, NWELL, X(-1, 11700), 48600, X(1, 11700), 53400)
+    fc_psd(c, half[-1], half[1])
+    for sd in (-1, 1):
+        tap(c, X(sd, 10900), yt, X(sd, 11300), yt + 4000, well=True)
+        via(c, X(sd, 11100), 49300, 1, 3)
+        vwire(c, 3, X(sd, 11100), 46600, 49300)
+        via(c, X(sd, 11100), 46600, 3, 4)
+        for i in range(0, 7, 2):
+            strip_via(c, half[sd], i, 49500)
+        strap(c, half[sd], "odd", 51500)                              # tail
+        bar = gate_bar(c, half[sd], "bottom")
+        via(c, bar.center().x, bar.center().y, 1, 2)                  # vbp
+        via(c, X(sd, 2000), 51500, 2, 3)
+        vwire(c, 3, X(sd, 2000), 51500, 56200)
+        via(c, X(sd, 2000), 56200, 2, 3)
+    hwire(c, 2, half[-1].x(0) - 150, half[1].x(6) + 150, 49500)       # stail_on
+    strip_via(c, tpd, 1, 49500)
+    strip_via(c, tpd, 3, 49500)
+    hwire(c, 2, half[-1].x(5), half[1].x(1), 51500)
+    hwire(c, 2, X(-1, 12000), half[1].x(3), 48660)                    # vbp
+    via(c, X(-1, 12000), 48660, 2, 3)
+    strap(c, tpd, "even", 52500)                                      # stail
+    via(c, tpd.x(0), 52500, 2, 3)
+    vwire(c, 3, tpd.x(0), yt_head, 52500)
+    via(c, tpd.x(0), yt_head, 1, 3)
+    bar = gate_bar(c, tpd)
+    via(c, FC_CX + 500, bar.center().y, 1, 4)
+    hwire(c, 4, X(-1, 41600), X(1, 38300), bar.center().y)            # pd_t
+    via(c, X(-1, 41600), bar.center().y, 3, 4)
+
+    # INPUT PAIR
+    # Fingers A B B A share the tail between them; the dummies are separate devices tied to the tail.
+    yi = 55700
+    pair = fc_mos(c, "pmos", 0, 0, yi, 12, 0.3, 4)
+    dummies = [fc_mos(c, "pmos", sd, 1910, yi, 3, 0.3) for sd in (-1, 1)]
+    box(c, NWELL, X(-1, 4200), 55300, X(1, 4200), 59100)
+    fc_psd(c, dummies[0], dummies[1])
+    for sd in (-1, 1):
+        tap(c, X(sd, 3800), yi, X(sd, 3400), yi + 3000, well=True)
+        box(c, VIA[1], X(sd, 3600) - 95, 56105, X(sd, 3600) + 95, 56295)
+    for d in dummies:
+        for i in (0, 1):
+            strip_via(c, d, i, 56200)
+        bar = gate_bar(c, d, "bottom")
+        for i in (0, 1):
+            fc_ext(c, d, i, bar.bottom)
+        box(c, METAL[1], d.strips[0].left, bar.bottom, d.strips[1].right, bar.top)
+    hwire(c, 2, X(-1, 3750), X(1, 3750), 56200)                       # tail
+    strip_via(c, pair, 1, 56200)
+    strip_via(c, pair, 3, 56200)
+    strip_via(c, pair, 2, 57200)                                      # fold_n
+    hwire(c, 2, pair.x(2) - 150, X(1, 8800) + 190, 57200)
+    strip_via(c, pair, 0, 58200)                                      # fold_p
+    strip_via(c, pair, 4, 58200)
+    hwire(c, 2, X(-1, 8800) - 190, pair.x(4) + 150, 58200)
+    for sd, y in ((-1, 58200), (1, 57200)):
+        via(c, X(sd, 8800), y, 2, 3)
+        vwire(c, 3, X(sd, 8800), 9400, y)
+
+    # gate contacts above the pair: A fingers to inp on Metal2, B fingers to inn on Metal1
+    yg = 59060
+    for g in pair.gates:
+        box(c, GATPOLY, g.left, pair.act.top, g.right, 59300)
+        box(c, CONT, g.center().x - 80, yg - 80, g.center().x + 80, yg + 80)
+    a0, b0, b1, a1 = (g.center().x for g in pair.gates)
+    for xa in (a0, a1):
+        box(c, METAL[1], xa - 150, yg - 155, xa + 150, yg + 155)
+        box(c, VIA[1], xa - 95, yg - 95, xa + 95, yg + 95)
+    hwire(c, 2, a0 - 150, a1 + 150, yg)
+    via(c, a0, yg, 2, 3)
+    vwire(c, 3, a0, yg, FC_TOP)                                       # inp
+    box(c, METAL[1], b0 - 150, yg - 155, b1 + 150, yg + 155)
+    vwire(c, 1, FC_CX, yg, 59800, 200)
+    via(c, FC_CX, 59800, 1, 3)
+    hwire(c, 3, FC_CX, a1 + 130, 59800)
+    vwire(c, 3, a1, 59670, FC_TOP)                                    # inn
+
+    # SUPPLY TRUNKS AND CONTROL LINES
+    box(c, METAL[3], X(-1, 46000), 0, X(-1, 44000), FC_TOP)           # vdd
+    box(c, METAL[3], X(1, 44000), 0, X(1, 46000), 48000)              # vss
+    vwire(c, 3, X(-1, 43400), 2260, FC_TOP)                           # rst_c
+    via(c, X(-1, 43400), 2260, 3, 4)
+    vwire(c, 3, X(-1, 42500), 12340, FC_TOP)                          # rst_t
+    vwire(c, 3, X(-1, 41600), 9240, FC_TOP)                           # pd_t
+    vwire(c, 3, X(-1, 40700), 1260, FC_TOP)                           # pd_c
+    via(c, X(-1, 40700), 1260, 3, 4)
+
+    # PORTS
+    for net, u in (("high_p", -15000), ("low_p", -10000), ("vcas", -3000), ("low_n", 10000), ("high_n", 15000)):
+        fc_pin(c, FC_CX + u, 0, net)
+    for net, x in (("rst_c", X(-1, 43400)), ("rst_t", X(-1, 42500)), ("pd_t", X(-1, 41600)),
+                   ("pd_c", X(-1, 40700)), ("cmc", cm.x(1)), ("vbp", X(-1, 12000)), ("inp", a0),
+                   ("inn", a1), ("vbn", X(1, 26000))):
+        fc_pin(c, x, FC_TOP, net)
+    pin(c, 3, db.Box(X(-1, 46000), FC_TOP - 2000, X(-1, 44000), FC_TOP), "vdd")
+    pin(c, 3, db.Box(X(1, 44000), 0, X(1, 46000), 2000), "vss")
+    return c
+
+
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/amplifier.gds"
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    top = demo()
-    LY.write(out)
+    args = sys.argv[1:]
+    block = None
+    if args[:1] == ["--block"]:
+        block, args = args[1], args[2:]
+    out = args[0] if args else "build/layout/amplifier.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    if block:
+        top = globals()[f"draw_{block}"]()
+        keep = db.SaveLayoutOptions()
+        keep.add_cell(top.cell_index())
+        LY.write(out, keep)
+    else:
+        top = demo()
+        LY.write(out)

@@ -466,6 +466,9 @@ def draw_class_ab_output():
     for y, net in ((y_centre - 340, "pd_t"), (5000, "vfn_in"), (7000, "vfp_in")):
         via(c, width - 500, y, 2, 3)
         edge_pin(width - 1000, width, y, net)
+    return c
+
+
 # MILLER TRIM
 
 
@@ -740,6 +743,8 @@ def draw_miller_trim():
 
     bounds = c.bbox()
     c.transform(db.Trans(-bounds.left, -bounds.bottom))
+    return c
+
 
 # FOLDED CASCODE
 
@@ -1216,6 +1221,142 @@ def draw_folded_cascode():
     return c
 
 
+
+# AMPLIFIER CORE
+# The blocks are stacked with routing channels between them: miller_trim at the bottom, then
+# class_ab_output, then folded_cascode. Every block has its p side on the left. Joining wires run
+# as Metal3 verticals and Metal4 horizontals in the channels and in the corridors left and right
+# of class_ab_output, where the low nodes go down to the Miller capacitors.
+
+
+def block_pins(cell):
+    """Centre of each labelled pin of a block, read before the block's labels are removed."""
+    found = {}
+    for n, spec in METAL.items():
+        for text in cell.shapes(LY.layer(spec[0], 25)).each():
+            t = text.text
+            found[t.string] = db.Point(t.x, t.y)
+    return found
+
+
+def unlabel(cell):
+    """Drops a block's pin shapes and labels, so that only the core's own ports are named."""
+    for spec in METAL.values():
+        for datatype in (2, 25):
+            cell.shapes(LY.layer(spec[0], datatype)).clear()
+
+
+def draw_amplifier():
+    blocks = {name: globals()["draw_" + name]() for name in ("miller_trim", "class_ab_output", "folded_cascode")}
+    pins = {name: block_pins(cell) for name, cell in blocks.items()}
+    for cell in blocks.values():
+        unlabel(cell)
+
+    c = LY.create_cell("amplifier")
+    centre = blocks["miller_trim"].bbox().width() // 2
+    channel = 10000
+    origin = {}
+    y = 0
+    for name in ("miller_trim", "class_ab_output", "folded_cascode"):
+        cell = blocks[name]
+        origin[name] = db.Vector(centre - cell.bbox().width() // 2, y)
+        c.insert(db.CellInstArray(cell.cell_index(), db.Trans(origin[name])))
+        y += cell.bbox().height() + channel
+
+    def at(name, net):
+        return pins[name][net] + origin[name]
+
+    def jog(a, b, y, net_width=300):
+        """Metal3 from a to height y, Metal4 across, and Metal3 on to b."""
+        vwire(c, 3, a.x, min(a.y, y) - 150, max(a.y, y) + 150, net_width)
+        via(c, a.x, y, 3, 4)
+        hwire(c, 4, min(a.x, b.x) - 190, max(a.x, b.x) + 190, y, net_width)
+        via(c, b.x, y, 3, 4)
+        vwire(c, 3, b.x, min(b.y, y) - 150, max(b.y, y) + 150, net_width)
+
+    def across(a, x):
+        """Metal4 from just outside a side pin straight out to the Metal3 line at x."""
+        out = a.x - 900 if x < a.x else a.x + 900     # clear of the block's own vias behind the pin
+        hwire(c, 3, min(a.x, out), max(a.x, out), a.y, PAD[3])
+        via(c, out, a.y, 3, 4)
+        hwire(c, 4, min(out, x) - 190, max(out, x) + 190, a.y, 300)
+        via(c, x, a.y, 3, 4)
+
+    mt, ab, fc = "miller_trim", "class_ab_output", "folded_cascode"
+    below_ab = origin[ab].y - channel        # top of miller_trim
+    below_fc = origin[fc].y - channel        # top of class_ab_output
+    above_fc = origin[fc].y + blocks[fc].bbox().height()
+    left_x, right_x = origin[ab].x, origin[ab].x + blocks[ab].bbox().width()
+    width = blocks[mt].bbox().width()
+
+    # CHANNEL BETWEEN THE FIRST STAGE AND THE OUTPUT STAGE
+    jog(at(fc, "high_p"), at(ab, "high_p"), below_fc + 1600)
+    jog(at(fc, "high_n"), at(ab, "high_n"), below_fc + 1600)
+    jog(at(fc, "low_p"), at(ab, "low_p"), below_fc + 3100)
+    jog(at(fc, "low_n"), at(ab, "low_n"), below_fc + 3100)
+    jog(at(fc, "vcas"), at(ab, "vfn"), below_fc + 4600)
+
+    # LOW NODES DOWN TO THE MILLER CAPACITORS
+    low_x = {"p": left_x - 3000, "n": right_x + 3300}
+    for side in "pn":
+        top = db.Point(low_x[side], below_fc + 3100)
+        hwire(c, 4, min(top.x, at(ab, f"low_{side}").x) - 190, max(top.x, at(ab, f"low_{side}").x) + 190, top.y, 300)
+        via(c, top.x, top.y, 3, 4)
+        jog(top, at(mt, f"low_{side}"), below_ab + 5600)
+
+    # OUTPUTS DOWN TO THE MILLER CAPACITORS
+    jog(at(ab, "outp"), at(mt, "outp"), below_ab + 7600)
+    jog(at(ab, "outn"), at(mt, "outn"), below_ab + 7600)
+
+    # SUPPLIES
+    # vdd runs down the left corridor and across the lower channel to the right corridor, where
+    # vss runs beside it.
+    vdd_x, vss_x, vdd_right_x = left_x - 1300, width + 2500, width + 4500
+    pd_c_x, pd_t_x = left_x - 4500, width + 6500
+    vdd_top = above_fc + 1500
+    fc_vdd = at(fc, "vdd")
+    vwire(c, 3, fc_vdd.x, fc_vdd.y, vdd_top + 150, 600)
+    via(c, fc_vdd.x, vdd_top, 3, 4)
+    hwire(c, 4, vdd_x - 300, fc_vdd.x + 300, vdd_top, 600)
+    via(c, vdd_x, vdd_top, 3, 4)
+    vwire(c, 3, vdd_x, below_ab + 3000, vdd_top + 300, 600)
+    hwire(c, 4, vdd_x - 300, vdd_right_x + 300, below_ab + 3000, 600)
+    via(c, vdd_x, below_ab + 3000, 3, 4)
+    via(c, vdd_right_x, below_ab + 3000, 3, 4)
+    vwire(c, 3, vdd_right_x, at(mt, "vdd").y - 300, below_ab + 3300, 600)
+    across(at(mt, "vdd"), vdd_right_x)
+    across(at(ab, "vdd"), vdd_x)
+    fc_vss = at(fc, "vss")
+    vss_top = below_fc + 6100
+    vwire(c, 3, fc_vss.x, vss_top - 150, fc_vss.y, 600)
+    via(c, fc_vss.x, vss_top, 3, 4)
+    hwire(c, 4, fc_vss.x - 300, vss_x + 300, vss_top, 600)
+    via(c, vss_x, vss_top, 3, 4)
+    vwire(c, 3, vss_x, at(mt, "vss").y - 300, vss_top + 300, 600)
+    across(at(mt, "vss"), vss_x)
+    across(at(ab, "vss"), vss_x)
+
+    # SLEEP CONTROLS
+    # pd_c comes up the far left and pd_t up the far right, over the top of the first stage.
+    for net, x, y in (("pd_c", pd_c_x, above_fc + 3000), ("pd_t", pd_t_x, above_fc + 4500)):
+        across(at(ab, net), x)
+        vwire(c, 3, x, at(ab, net).y - 150, y + 150)
+        via(c, x, y, 3, 4)
+        hwire(c, 4, min(x, at(fc, net).x) - 190, max(x, at(fc, net).x) + 190, y, 300)
+        via(c, at(fc, net).x, y, 3, 4)
+        vwire(c, 3, at(fc, net).x, at(fc, net).y, y + 150)
+
+    # PORTS
+    ports = {"inp": (fc, "inp"), "inn": (fc, "inn"), "cmc": (fc, "cmc"), "rst_t": (fc, "rst_t"),
+             "rst_c": (fc, "rst_c"), "pd_t": (fc, "pd_t"), "pd_c": (fc, "pd_c"), "isnk_fc": (fc, "vbp"),
+             "isrc_fc": (fc, "vbn"), "isnk_ab": (ab, "vfp_in"), "isrc_ab": (ab, "vfn_in"),
+             "trim0": (mt, "trim0"), "trim1": (mt, "trim1"), "trim2": (mt, "trim2"),
+             "outp": (mt, "outp"), "outn": (mt, "outn"), "vdd": (fc, "vdd"), "vss": (fc, "vss")}
+    for port, (name, net) in ports.items():
+        p = at(name, net)
+        pin(c, 3, db.Box(p.x - 150, p.y - 150, p.x + 150, p.y + 150), port)
+    return c
+
 if __name__ == "__main__":
     args = sys.argv[1:]
     block = None
@@ -1224,7 +1365,7 @@ if __name__ == "__main__":
     out = args[0] if args else "build/layout/amplifier.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
     if block is None:
-        top = demo()
+        top = draw_amplifier()
         LY.write(out)
     else:
         top = globals()["draw_" + block]()

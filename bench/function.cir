@@ -28,6 +28,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 run
-wrdata function.txt v(outp,outn) v(sample) v(xdut.xamp.high_p) v(xdut.xamp.high_n) v(xdut.xamp.low_p) v(xdut.xamp.low_n) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref)
+wrdata function.txt v(outp,outn) v(sample) v(xdut.xamp.high_p) v(xdut.xamp.high_n) v(xdut.xamp.low_p) v(xdut.xamp.low_n) v(xdut.xamp.xoutput_vhref) v(xdut.xamp.xoutput_vlref)
 .endc
 .end

@@ -22,8 +22,8 @@ vsample sample 0 pwl(0 0.7 260n 0.7 262n -0.7 760n -0.7 762n 0.7 1260n 0.7 1262n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref)
+save v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput_vhref) v(xdut.xamp.xoutput_vlref)
 run
-wrdata quiescent.txt v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput.vhref) v(xdut.xamp.xoutput.vlref)
+wrdata quiescent.txt v(outp) v(outn) v(vcmo) i(vcmo_src) i(vcmi_src) v(xdut.xamp.xoutput_vhref) v(xdut.xamp.xoutput_vlref)
 .endc
 .end

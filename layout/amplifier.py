@@ -84,8 +84,11 @@ def mos(cell, kind, x, y, w, l, ng=1):
 
 def gate_bar(cell, m, side="top"):
     """Joins every gate with a poly bar beyond the Activ, contacted to a Metal1 bar; returns the Metal1 bar."""
-    x0 = min(g.left for g in m.gates)
-    x1 = max(g.right for g in m.gates)
+    # The outer contacts overhang gates shorter than their 0.16 um and 0.07 um enclosure, so the
+    # bar is carried past them.
+    reach = max(0, 150 - min(g.width() for g in m.gates) // 2)
+    x0 = min(g.left for g in m.gates) - reach
+    x1 = max(g.right for g in m.gates) + reach
     if x1 - x0 < 460:
         c = (x0 + x1) // 2
         x0, x1 = c - 230, c + 230
@@ -109,7 +112,7 @@ def strip_via(cell, m, i, y):
 
 def strap(cell, m, which, y, w=260):
     """A Metal2 strap at height y over the strips listed (or 'even'/'odd'), with a Via1 on each."""
-    idx = {"even": range(0, len(m.strips), 2), "odd": range(1, len(m.strips), 2)}.get(which, which)
+    idx = {"even": range(0, len(m.strips), 2), "odd": range(1, len(m.strips), 2)}[which] if isinstance(which, str) else which
     xs = [strip_via(cell, m, i, y) for i in idx]
     x0, x1 = min(xs) - 150, max(xs) + 150
     if x1 - x0 < 560:                      # Metal2 area rule
@@ -147,38 +150,6 @@ def pcell(cell, name, x, y, rot=0, **params):
     return pc
 
 
-# DEMONSTRATION (to be replaced by the blocks)
-
-
-def demo():
-    c = LY.create_cell("demo")
-    n = mos(c, "nmos", 0, 0, 4, 0.5, 4)          # 4 fingers: strips 0..4
-    g = gate_bar(c, n)
-    strap(c, n, "even", 230)                      # sources
-    strap(c, n, "odd", 770)                       # drains
-    t = tap(c, -300, -1500, 4000, -1000)
-    via(c, 200, 230, 2, 4)
-    via(c, g.center().x, g.center().y, 1, 3)
-    pin(c, 3, db.Box(g.center().x - 150, g.center().y - 150, g.center().x + 150, g.center().y + 150), "g")
-    pin(c, 2, db.Box(n.x(1) - 100, 670, n.x(1) + 100, 870), "d")
-    pin(c, 4, db.Box(100, 130, 300, 330), "s")
-    pin(c, 1, t, "vss")
-    p = mos(c, "pmos", 0, 4000, 2, 0.3, 2)       # a pmos in its own well
-    gp = gate_bar(c, p, "bottom")
-    strap(c, p, "odd", 5000)
-    box(c, NWELL, -600, 3000, 4000, 7600)
-    tw = tap(c, -300, 6500, 3500, 7000, well=True)
-    via(c, p.x(0), 4500, 1, 2)
-    vwire(c, 1, p.x(0), 4300, 6600, 160)
-    vwire(c, 1, p.x(2), 4300, 6600, 160)
-    pin(c, 1, tw, "vdd")
-    pin(c, 1, gp, "gp")
-    pin(c, 2, db.Box(p.x(1) - 100, 4900, p.x(1) + 100, 5100), "dp")
-    pcell(c, "rppd", 6000, 0, w="0.5u", l="29u")
-    pcell(c, "cmim", 8000, 0, w="8.16u", l="8.16u")
-    return c
-
-
 # CLASS-AB OUTPUT STAGE
 
 
@@ -204,14 +175,6 @@ def draw_class_ab_output():
         n = len(m.strips)
         m.outer = (lambda k: k) if s < 0 else (lambda k: n - 1 - k)
         return m
-
-    def wide_bar(m, side="top"):
-        """gate_bar carried past its end contacts, which overhang gates shorter than 0.3 um."""
-        bar = gate_bar(c, m, side)
-        edge = m.act.top if side == "top" else m.act.bottom
-        sign = 1 if side == "top" else -1
-        box(c, GATPOLY, bar.left - 150, edge + sign * 150, bar.right + 150, edge + sign * 450)
-        return box(c, METAL[1], bar.left - 150, bar.bottom, bar.right + 150, bar.top)
 
     def pick(m, ks):
         return tuple(m.outer(k) for k in ks)
@@ -264,7 +227,7 @@ def draw_class_ab_output():
 
         # gates up to the buses
         for m, y, u in ((fp, y_vfp, 8880), (fs, y_pdc, 15360), (fn, y_vfn, 22760)):
-            bar = wide_bar(m)
+            bar = gate_bar(c, m)
             rise(at(s, u), bar.top, y)
 
         # dummy and substrate tie of the row
@@ -279,7 +242,7 @@ def draw_class_ab_output():
         op = place(s, "pmos", 5250, y_pmos, 36, 0.2, 12)
         dummy_b = place(s, "pmos", 12810, y_pmos, 3, 0.2, 1)
         park = place(s, "pmos", 4140, y_pmos, 1, 0.13, 1)
-        wide_bar(op)
+        gate_bar(c, op)
         rect(METAL[1], s, 4280, 15510, 12480, 15770)
         stretch(op, pick(op, range(0, 13, 2)), 11700)
         strap(c, op, pick(op, range(1, 13, 2)), 13800)
@@ -493,16 +456,6 @@ def narrow_mos(cell, kind, x, y, w, l):
     return Mos(strips, m.gates, act)
 
 
-def gate_bar_padded(cell, m, side="top"):
-    """gate_bar() with poly and Metal1 carried 100 nm past the outer contacts, which stick out of
-    the bar's ends on short multi-finger gates."""
-    bar = gate_bar(cell, m, side)
-    sign = 1 if side == "top" else -1
-    edge = m.act.top if side == "top" else m.act.bottom
-    box(cell, GATPOLY, bar.left - 100, edge + sign * 150, bar.right + 100, edge + sign * 450)
-    return box(cell, METAL[1], bar.left - 100, bar.bottom, bar.right + 100, bar.top)
-
-
 def gate_stub(cell, bar, y):
     """A Metal1 stub from a gate bar to a Metal2 track at height y, with its Via1."""
     x = bar.center().x
@@ -664,9 +617,9 @@ def draw_miller_trim():
                 on(track[net], net, strip_via(c, m, n, track[net]))
             net = gate.format(k=bit)
             if kind == "nmos":
-                on(gate_n[net], net, gate_stub(c, gate_bar_padded(c, m, "top"), gate_n[net]))
+                on(gate_n[net], net, gate_stub(c, gate_bar(c, m, "top"), gate_n[net]))
             else:
-                on(gate_p[net], net, gate_stub(c, gate_bar_padded(c, m, "bottom"), gate_p[net]))
+                on(gate_p[net], net, gate_stub(c, gate_bar(c, m, "bottom"), gate_p[net]))
 
     # TRIM COMPLEMENTS
     for bit, base in enumerate((xc - 1890, xc - 690, xc + 510)):
@@ -683,8 +636,8 @@ def draw_miller_trim():
         vwire(c, 3, x, y_p + 700, gate_n[inverse])
         via(c, x, gate_n[inverse], 2, 3)
         on(gate_n[inverse], inverse, x)
-        on(gate_n[net], net, gate_stub(c, gate_bar_padded(c, n, "top"), gate_n[net]))
-        on(gate_p[net], net, gate_stub(c, gate_bar_padded(c, p, "bottom"), gate_p[net]))
+        on(gate_n[net], net, gate_stub(c, gate_bar(c, n, "top"), gate_n[net]))
+        on(gate_p[net], net, gate_stub(c, gate_bar(c, p, "bottom"), gate_p[net]))
     # The three pmos sit closer than the pSD space, so one implant covers them all.
     box(c, PSD, xc - 1890 + 60 - 180, y_p - 300, xc + 510 + 60 + 990, y_p + 600)
 
@@ -933,8 +886,6 @@ def draw_folded_cascode():
     via(c, cm.x(1), bar.center().y, 1, 3)                             # cmc
     vwire(c, 3, cm.x(1), bar.center().y, FC_TOP)
     bar = gate_bar(c, cmpd)
-    box(c, GATPOLY, bar.left - 100, cmpd.act.top + 150, bar.right + 100, cmpd.act.top + 450)
-    box(c, METAL[1], bar.left - 100, bar.bottom, bar.right + 100, bar.top)
     via(c, cmpd.x(1), bar.center().y, 1, 4)                           # pd_c
     hwire(c, 4, X(-1, 40700), cmpd.x(1), bar.center().y)
     via(c, X(-1, 40700), bar.center().y, 3, 4)
@@ -1247,7 +1198,8 @@ def unlabel(cell):
 
 
 def draw_amplifier():
-    blocks = {name: globals()["draw_" + name]() for name in ("miller_trim", "class_ab_output", "folded_cascode")}
+    blocks = {"miller_trim": draw_miller_trim(), "class_ab_output": draw_class_ab_output(),
+              "folded_cascode": draw_folded_cascode()}
     pins = {name: block_pins(cell) for name, cell in blocks.items()}
     for cell in blocks.values():
         unlabel(cell)
@@ -1357,16 +1309,16 @@ def draw_amplifier():
         pin(c, 3, db.Box(p.x - 150, p.y - 150, p.x + 150, p.y + 150), port)
     return c
 
+
 if __name__ == "__main__":
+    # --block NAME draws one block alone
     args = sys.argv[1:]
-    block = None
+    draw = draw_amplifier
     if args[:1] == ["--block"]:
-        block, args = args[1], args[2:]
+        draw = {"folded_cascode": draw_folded_cascode, "class_ab_output": draw_class_ab_output,
+                "miller_trim": draw_miller_trim}[args[1]]
+        args = args[2:]
     out = args[0] if args else "build/layout/amplifier.gds"
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    if block is None:
-        top = draw_amplifier()
-        LY.write(out)
-    else:
-        top = globals()["draw_" + block]()
-        LY.write(out)
+    draw()
+    LY.write(out)

@@ -89,8 +89,8 @@ def test_function_post_figures(tmp_path, monkeypatch, capsys):
         "v(xdut.xamp.high_n)": vhref,
         "v(xdut.xamp.low_p)": np.full_like(axis, 0.4),
         "v(xdut.xamp.low_n)": np.full_like(axis, 0.4),
-        "v(xdut.xamp.xoutput.vhref)": vhref,
-        "v(xdut.xamp.xoutput.vlref)": np.full_like(axis, 0.4),
+        "v(xdut.xamp.xoutput_vhref)": vhref,
+        "v(xdut.xamp.xoutput_vlref)": np.full_like(axis, 0.4),
     }
     write_wrdata(tmp_path / "function.txt", ["time"] + list(columns), [axis] + list(columns.values()))
 

@@ -7,7 +7,8 @@ from measure.waveform import read_wrdata
 
 SAMPLES = 16
 DRIVE = ("high_p", "high_n", "low_p", "low_n")
-REFERENCE = ("xoutput.vhref", "xoutput.vhref", "xoutput.vlref", "xoutput.vlref")    # replica voltage of each drive node
+# replica voltage of each drive node, named as in the extracted amplifier (xoutput/vhref becomes xoutput_vhref)
+REFERENCE = ("xoutput_vhref", "xoutput_vhref", "xoutput_vlref", "xoutput_vlref")
 
 
 def main():

@@ -18,7 +18,7 @@ LAYERS = {  # layer: (name, fill colour)
 }
 
 
-def main(gds, png, width=1200):
+def main(gds, png, width=700):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.clear_layers()

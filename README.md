@@ -70,11 +70,14 @@ The planted fault (a mistyped drain net on the bias start-up pull-down) is caugh
 | Command | What it does |
 |---|---|
 | `make` | runs every bench once at the typical corner and prints its rows |
-| `make test` | runs what CI runs: the pytest tests, then `signoff run` on every configuration in signoff/, installing pytest into build/venv first |
+| `make test` | runs what CI runs: the pytest tests, the own layout checks, then `signoff run` on every configuration in signoff/, installing pytest into build/venv first |
+| `make layout` | draws the amplifier core into build/layout/amplifier.gds (doc/layout.md) |
+| `make rules` | the own checks of the drawn core: LU.b and wide-metal spacing (layout/rules.py), and the extracted wiring of the high drive nodes (layout/wiring.py) |
+| `make picture` | makes doc/amplifier_layout.png from the GDS |
 | `make devices` | the device benches of doc/sizing.md, at the corners they are written for; the block benches of bench/blocks/ run the same way, with `signoff sim bench/devices/devices.toml NAME --corner CORNER` |
 | `make netlists` | types out circuit/miller_trim.spice again from its generator |
 
-The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, each with its reason.
+The project needs these tools of the machine: ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module ($PYTHON_EXE), Magic and Netgen, Python 3.11 with NumPy, and `signoff`, the sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, which lists what is not met or not built yet, each with its reason.
 
 ## Layout of the project
 
@@ -86,5 +89,6 @@ The project needs these tools of the machine: ngspice 45 with the kit's OSDI mod
 | measure/ | the arithmetic of every figure that the benches print |
 | trim/ | the production trim procedure (procedure.py) and its SAR model (sar.py) |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the configuration, the committed copy of the locked limits and the pending list |
+| layout/ | the layout script of the amplifier core (amplifier.py), its own rule and wiring checks and the picture script |
+| signoff/ | the configurations of the whole circuit (sample_hold.toml) and of the drawn amplifier (amplifier.toml), the committed copies of the locked limits and the pending list |
 | doc/ | sizing, design review, results and design notes |

@@ -1,6 +1,8 @@
 """Wake-up bench: power-down release from a long sleep, every trim code at its own worst release phase."""
+import itertools
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bench.spice import ROOT, BenchError, deck_header, logic_pwl, simulate, spiceinit, transient_control
@@ -20,6 +22,7 @@ PHASES = (0.0, 125e-9, 250e-9, 375e-9)
 RESOLUTION = 8e-9
 EDGE = 0.5e-9
 STEP = 0.5e-9               # largest time step, see doc/simulation.md
+WORKERS = 4                 # ngspice runs at a time, each on one thread
 
 # State after a long sleep, with the sign opposite to the +0.7 V sample so that the first hold has
 # the whole swing to cross. The outputs and the plates of CMFB set B have leaked toward opposite
@@ -48,7 +51,7 @@ def pwl_clock(first_high, first_low, end):
     return logic_pwl(times, False, EDGE)
 
 
-def deck(code, end, release=None):
+def deck(code, end, release=None, data_file="wake.txt"):
     """A release from sleep at release, or with release None the reference run that never sleeps."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     if release is None:
@@ -76,7 +79,7 @@ def deck(code, end, release=None):
         lines += [f".include {ROOT}/bench/awake.inc"]
     else:
         lines += [".ic " + " ".join(f"{node}={value}" for node, value in LEAKED.items())]
-    lines += transient_control(end, "wake.txt", "v(outp,outn) v(xdut.isnk_fc)", ["outp", "outn", "xdut.isnk_fc"], STEP)
+    lines += transient_control(end, data_file, "v(outp,outn) v(xdut.isnk_fc)", ["outp", "outn", "xdut.isnk_fc"], STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -87,27 +90,32 @@ class Releases:
         self.folder = folder
         self.code = code
         self.bias_times = []
-        self.runs = 0
+        self.numbers = itertools.count(1)
+        self.names = []
 
         # Only the last three holds stand for a run that never slept, and they must agree, so that
         # nothing left from the operating point enters the reference. Unselected trim units once
         # crept 0.4 mV over five periods this way, before their plates were parked.
         end = CLOCK_START + clock.end_of_hold(REFERENCE_HOLDS - 1) + 5e-9
-        t, out, _ = self._run(deck(code, end))
+        t, out, _ = self._run(lambda data_file: deck(code, end, None, data_file))
         holds = range(REFERENCE_HOLDS)
         self.reference = wakeup.reference_value(wakeup.held_values(t, out, holds, CLOCK_START), REFERENCE_SPREAD)
 
-    def _run(self, text):
-        self.runs += 1
-        simulate(self.folder, "wake", text)
-        t, vectors = read_wrdata(self.folder / "wake.txt", ["v(outp,outn)", "v(xdut.isnk_fc)"])
+    def _run(self, make_deck):
+        # each run has its own files, since runs of one code may go side by side
+        name = f"wake_code{self.code}_{next(self.numbers)}"
+        self.names.append(name)
+        simulate(self.folder, name, make_deck(f"{name}.txt"))
+        data = self.folder / f"{name}.txt"
+        t, vectors = read_wrdata(data, ["v(outp,outn)", "v(xdut.isnk_fc)"])
+        data.unlink()
         return t, vectors["v(outp,outn)"], vectors["v(xdut.isnk_fc)"]
 
     def __call__(self, phase):
         # the longer window runs only where the shorter one shows no settled hold
         release = CLOCK_START + phase
         for window in WINDOWS:
-            t, out, bias = self._run(deck(self.code, release + window, release))
+            t, out, bias = self._run(lambda data_file: deck(self.code, release + window, release, data_file))
             point = wakeup.release_point(t, out, phase, CLOCK_START, self.reference, TOLERANCE)
             self.bias_times.append(wakeup.bias_settled_time(t, bias, release, BIAS_BAND))
             if point.hold is not None:
@@ -119,17 +127,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     try:
+        # The references of every code run first, and the default code's seed phases side by side.
         # The default code is searched from four phases, and every other code from the final
         # brackets of the default code, bisecting again only where its own step lies elsewhere.
-        codes = {DEFAULT_CODE: Releases(folder, DEFAULT_CODE)}
-        points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION)
-        fixed = points[:len(PHASES)]
-        searches = {DEFAULT_CODE: points}
-        seeds = [point.phase for bracket in brackets for point in bracket] or PHASES
-        for code in range(TRIM_CODES):
-            if code != DEFAULT_CODE:
-                codes[code] = Releases(folder, code)
-                searches[code] = wakeup.search_slip(codes[code], seeds, RESOLUTION)[0]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            codes = dict(zip(range(TRIM_CODES), pool.map(lambda code: Releases(folder, code), range(TRIM_CODES))))
+            points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION, map_seeds=pool.map)
+            fixed = points[:len(PHASES)]
+            seeds = [point.phase for bracket in brackets for point in bracket] or PHASES
+            others = [code for code in range(TRIM_CODES) if code != DEFAULT_CODE]
+            searches = {DEFAULT_CODE: points}
+            searches.update(zip(others, pool.map(lambda code: wakeup.search_slip(codes[code], seeds, RESOLUTION)[0], others)))
         worst = {code: wakeup.worst_point(points) for code, points in searches.items()}
     except (BenchError, OSError, ValueError) as problem:
         print(f"wakeup bench failed: {problem}", file=sys.stderr)
@@ -144,7 +152,7 @@ def main():
             print(f"code {code}: no settled hold within {WINDOWS[-1] * 1e6:g} us of the release", file=sys.stderr)
     print(f"time_us = {wakeup.worst_point(list(worst.values())).time * 1e6:.4f}")
     print(f"bias_us = {worst_of(time for releases in codes.values() for time in releases.bias_times) * 1e6:.4f}")
-    print(f"transients = {sum(releases.runs for releases in codes.values())}")
+    print(f"transients = {sum(len(releases.names) for releases in codes.values())}")
     return 0
 
 

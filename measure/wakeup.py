@@ -132,11 +132,12 @@ def rising_steps(points, period=clock.PERIOD):
     return [(low, high) for low, high in zip(ordered, ordered[1:]) if high.hold > low.hold]
 
 
-def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24):
+def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24, map_seeds=map):
     """Release points of one code, with every step of its first good hold bisected to resolution.
 
     evaluate(phase) runs one release at a phase within the period and returns its Point. Seeds are
-    taken modulo the period. At most runs releases follow the seeds. Returns
+    taken modulo the period and run through map_seeds, which may run them side by side. At most
+    runs releases follow the seeds. Returns
     every point run and the final brackets, or no brackets when a run shows no settled hold, since
     the row then fails on its lower bound.
     """
@@ -148,7 +149,7 @@ def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24):
         return Point(phase, point.hold + turns, point.time)
 
     seeds = sorted({phase % period for phase in seeds})
-    points = [run(phase) for phase in seeds]
+    points = list(map_seeds(run, seeds))
     if any(point.hold is None for point in points):
         return points, []
 

@@ -173,7 +173,7 @@ class WakeCircuit:
         self.runs = []
 
     def __call__(self, folder, name, deck):
-        assert name == "wake"
+        assert name.startswith("wake_code")
         title = deck.splitlines()[0]
         code = int(re.search(r"code (\d)", title).group(1))
         release = re.search(r"release at (\S+) ns", title)
@@ -196,7 +196,11 @@ class WakeCircuit:
                 if rise >= release + self.delays[code] + (PERIOD if spoiled else 0.0):
                     v[(t >= rise) & (t < rise + clock.HOLD)] = good
             bias = 0.6 * (t >= release + 300e-9)
-        write_wrdata(self.folder / "wake.txt", ["time", "v(outp,outn)", "v(xdut.isnk_fc)"], [t, v, bias])
+        write_wrdata(folder / data_file(deck), ["time", "v(outp,outn)", "v(xdut.isnk_fc)"], [t, v, bias])
+
+
+def data_file(deck):
+    return re.search(r"^wrdata (\S+)", deck, re.M).group(1)
 
 
 def run_wakeup(tmp_path, monkeypatch, capsys, delays, memory=()):
@@ -268,7 +272,7 @@ def test_wakeup_bench_fails_on_an_unsteady_reference(tmp_path, monkeypatch, caps
     def unsteady(folder, name, deck):
         circuit(folder, name, deck)
         if "reference run" in deck.splitlines()[0]:
-            path = tmp_path / "wake.txt"
+            path = tmp_path / data_file(deck)
             lines = path.read_text().splitlines()
             t = np.array([float(line.split()[0]) for line in lines[1:]])
             v = 0.69 + 2e3 * t

@@ -127,12 +127,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     try:
-        # The references of every code run first, and the default code's seed phases side by side.
+        # The references of every code run first, then the default code's seed phases side by side,
+        # and its brackets are split in four rather than halved, on the same 8 ns grid.
         # The default code is searched from four phases, and every other code from the final
         # brackets of the default code, bisecting again only where its own step lies elsewhere.
         with ThreadPoolExecutor(WORKERS) as pool:
             codes = dict(zip(range(TRIM_CODES), pool.map(lambda code: Releases(folder, code), range(TRIM_CODES))))
-            points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION, map_seeds=pool.map)
+            points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION, map_runs=pool.map, splits=3)
             fixed = points[:len(PHASES)]
             seeds = [point.phase for bracket in brackets for point in bracket] or PHASES
             others = [code for code in range(TRIM_CODES) if code != DEFAULT_CODE]

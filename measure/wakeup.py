@@ -132,14 +132,15 @@ def rising_steps(points, period=clock.PERIOD):
     return [(low, high) for low, high in zip(ordered, ordered[1:]) if high.hold > low.hold]
 
 
-def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24, map_seeds=map):
-    """Release points of one code, with every step of its first good hold bisected to resolution.
+def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24, map_runs=map, splits=1):
+    """Release points of one code, with every step of its first good hold narrowed to resolution.
 
     evaluate(phase) runs one release at a phase within the period and returns its Point. Seeds are
-    taken modulo the period and run through map_seeds, which may run them side by side. At most
-    runs releases follow the seeds. Returns
-    every point run and the final brackets, or no brackets when a run shows no settled hold, since
-    the row then fails on its lower bound.
+    taken modulo the period. Each round splits every open bracket at splits evenly spaced phases
+    (one is a bisection), and runs a round's phases, like the seeds, through map_runs, which may
+    run them side by side. At most runs releases follow the seeds. Returns every point run and the
+    final brackets, or no brackets when a run shows no settled hold, since the row then fails on
+    its lower bound.
     """
     def run(phase):
         turns = math.floor(phase / period)
@@ -149,26 +150,27 @@ def search_slip(evaluate, seeds, resolution, period=clock.PERIOD, runs=24, map_s
         return Point(phase, point.hold + turns, point.time)
 
     seeds = sorted({phase % period for phase in seeds})
-    points = list(map_seeds(run, seeds))
+    points = list(map_runs(run, seeds))
     if any(point.hold is None for point in points):
         return points, []
 
     brackets, done = rising_steps(points, period), []
     while brackets:
-        low, high = brackets.pop(0)
-        if high.phase - low.phase <= resolution:
-            done.append((low, high))
-            continue
-        if len(points) - len(seeds) >= runs:
+        done += [(low, high) for low, high in brackets if high.phase - low.phase <= resolution]
+        brackets = [(low, high) for low, high in brackets if high.phase - low.phase > resolution]
+        phases = [low.phase + (high.phase - low.phase) * k / (splits + 1)
+                  for low, high in brackets for k in range(1, splits + 1)]
+        if len(points) - len(seeds) + len(phases) > runs:
             raise WakeupError(f"the release phase search needs more than {runs} runs after its seeds")
-        point = run((low.phase + high.phase) / 2)
-        points.append(point)
-        if point.hold is None:
+        found = list(map_runs(run, phases))
+        points += found
+        if any(point.hold is None for point in found):
             return points, []
-        if point.hold > low.hold:
-            brackets.append((low, point))
-        if high.hold > point.hold:
-            brackets.append((point, high))
+        steps = []
+        for index, (low, high) in enumerate(brackets):
+            chain = [low] + found[index * splits:(index + 1) * splits] + [high]
+            steps += [(a, b) for a, b in zip(chain, chain[1:]) if b.hold > a.hold]
+        brackets = steps
     return points, sorted(done, key=lambda bracket: bracket[0].phase)
 
 

@@ -234,7 +234,8 @@ def test_wakeup_bench_worst_code_at_its_own_phase(tmp_path, monkeypatch, capsys)
 
     references = [run for run in circuit.runs if run[1] is None]
     assert sorted(code for code, _, _ in references) == list(range(8))
-    assert found["transients"] == len(circuit.runs) == 8 + (4 + 4) + 6 * 2 + (2 + 6)
+    # code 4 splits its one bracket in four twice, where halving took four runs
+    assert found["transients"] == len(circuit.runs) == 8 + (4 + 3 + 3) + 6 * 2 + (2 + 6)
 
 
 def test_wakeup_bench_with_a_release_in_hold_that_spoils_a_hold(tmp_path, monkeypatch, capsys):
@@ -249,7 +250,8 @@ def test_wakeup_bench_with_a_release_in_hold_that_spoils_a_hold(tmp_path, monkey
         assert found[f"phase_ns_code{code}"] == pytest.approx(250.0)
     assert longest(16e-9) - 8e-9 <= found["time_us_code7"] * 1e-6 < longest(16e-9)
     assert found["time_us"] == pytest.approx(spoiled * 1e6, abs=1e-4)
-    assert found["transients"] == len(circuit.runs) == 8 + (4 + 5) + 7 * 4
+    # code 4 splits in four, two rounds of three runs, where halving took five runs
+    assert found["transients"] == len(circuit.runs) == 8 + (4 + 6) + 7 * 4
 
 
 def test_wakeup_bench_stuck_output_fails_the_row(tmp_path, monkeypatch, capsys):

@@ -290,3 +290,14 @@ def test_worst_point_in_both_orders():
         wakeup.worst_point([])
     with pytest.raises(WakeupError):
         wakeup.worst_point([Point(0.0, 1, float("nan"))])
+
+
+@pytest.mark.parametrize("delay, memory", [(266e-9, False), (16e-9, False), (120e-9, False), (16e-9, True)])
+def test_four_way_split_ends_on_the_brackets_of_halving(delay, memory):
+    halved = wakeup.search_slip(Circuit(delay, memory=memory), PHASES, 8e-9)[1]
+    circuit = Circuit(delay, memory=memory)
+    points, split = wakeup.search_slip(circuit, PHASES, 8e-9, splits=3)
+    assert [phase for low, high in split for phase in (low.phase, high.phase)] == pytest.approx(
+        [phase for low, high in halved for phase in (low.phase, high.phase)], abs=1e-15)
+    # one bracket of 125 ns holds every step, split twice into quarters of 7.8 ns
+    assert len(circuit.runs) == 4 + 3 + 3

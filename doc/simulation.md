@@ -26,9 +26,9 @@ The halving was then run on the finished circuit with `signoff sim signoff/sampl
 
 No figure moves by more than 0.05 mV, so 5e-4 resolves the rows.
 
-## Time step of the wake-up bench
+## Time step of the wake-up and trim benches
 
-The wake-up bench compares held values with a tolerance of 0.4 mV, so its transients run with a largest step of 0.5 ns where every other transient keeps 0.2 ns. Both were compared at tt and code 4 on a reference run of ten holds and on a release 240 ns into the period:
+The wake-up bench compares held values with a tolerance of 0.4 mV, so its transients run with a largest step of 0.5 ns where the decks keep 0.2 ns. Both were compared at tt and code 4 on a reference run of ten holds and on a release 240 ns into the period:
 
 | Run | 0.2 ns | 0.5 ns | 1 ns |
 |---|---|---|---|
@@ -40,13 +40,24 @@ The wake-up bench compares held values with a tolerance of 0.4 mV, so its transi
 
 The machine was shared during these runs, so the times are upper bounds.
 
+Once the amplifier was extracted, the trim bench's 24 us transient took about 9.5 minutes a run with eight runs sharing the machine, so it moved to 0.5 ns as well. Both steps were run on the extracted core at tt and code 4, the 0.2 ns one in a whole `signoff run signoff/sample_hold.toml` and the 0.5 ns one in `signoff sim signoff/sample_hold.toml trim --corner tt --samples 0` from a copy of the project that differed only in the step, both on 2026-12-25.
+
+| Figure | 0.2 ns | 0.5 ns |
+|---|---|---|
+| trim.settling_mv, and error_mv at every code | 0.0005 to 0.0020 | the same to 0.0001 mV |
+| trim.after_p2_mv | 6.0044 | 5.9812 |
+| trim.phase_margin_deg | 59.27 | 59.27 |
+| wall time of the whole bench | about 10 min, eight runs sharing | 335 s, nine runs sharing |
+
+No settling figure moves, and after_p2 moves by 0.023 mV, within the 0.05 mV that the tolerance was chosen to resolve.
+
 ## CPU time
 
 signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.
 
 - The trim bench runs one transient of 16 holds of 1.2 us each (24 us) and three AC runs (0 and +-0.8 V), at each corner and for each of the 8 mismatch samples at tt and at slow. The holds were 3 us long until the floating trim plates were parked, and no hold has moved by 0.0001 mV over its last 0.5 us since.
-- The wake-up bench runs, for each of the 8 codes, a reference run of 5.1 us and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. The CI run below took 30 transients at tt and fast and 41 at slow.
-- The wake-up and trim benches are listed first in the configuration so that their long runs start at once.
+- The wake-up bench runs, for each of the 8 codes, a reference run of five holds (2.6 us) and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. It takes 30 transients at tt and fast and 41 at slow, four at a time: the eight reference runs, then the four seed phases of code 4, then its bisection, then the searches of the other seven codes side by side. At slow on the extracted core this took 602 s, against about 24 minutes one run at a time in a whole signoff run (2026-12-25), with the same figures.
+- signoff starts the runs in the order of the rows, so the trim runs of settling and settling_mismatch go first and the wake-up runs start only after the gain and common-mode loop runs, near the middle of the run. The wake-up bench is then the last to finish.
 
 | Run | Wall time |
 |---|---|

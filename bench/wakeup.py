@@ -23,6 +23,7 @@ RESOLUTION = 8e-9
 EDGE = 0.5e-9
 STEP = 0.5e-9               # largest time step, see doc/simulation.md
 WORKERS = 4                 # ngspice runs at a time, each on one thread
+SPLITS = 3                  # phases run side by side in each round of a search
 
 # State after a long sleep, with the sign opposite to the +0.7 V sample so that the first hold has
 # the whole swing to cross. The outputs and the plates of CMFB set B have leaked toward opposite
@@ -123,22 +124,29 @@ class Releases:
         return point
 
 
+def search(releases, seeds):
+    """Release points of one code, its seeds and each round's splits run side by side."""
+    with ThreadPoolExecutor(SPLITS) as pool:
+        return wakeup.search_slip(releases, seeds, RESOLUTION, map_runs=pool.map, splits=SPLITS)[0]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     spiceinit(folder)
     try:
-        # The references of every code run first, then the default code's seed phases side by side,
-        # and its brackets are split in four rather than halved, on the same 8 ns grid.
-        # The default code is searched from four phases, and every other code from the final
-        # brackets of the default code, bisecting again only where its own step lies elsewhere.
+        # The references of every code run first. The default code is searched from four phases,
+        # and then every other code at once from the final brackets of the default code, searching
+        # again only where its own step lies elsewhere. Brackets are split in four rather than
+        # halved, which ends on the same 8 ns grid.
         with ThreadPoolExecutor(WORKERS) as pool:
             codes = dict(zip(range(TRIM_CODES), pool.map(lambda code: Releases(folder, code), range(TRIM_CODES))))
-            points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION, map_runs=pool.map, splits=3)
+            points, brackets = wakeup.search_slip(codes[DEFAULT_CODE], PHASES, RESOLUTION, map_runs=pool.map, splits=SPLITS)
             fixed = points[:len(PHASES)]
             seeds = [point.phase for bracket in brackets for point in bracket] or PHASES
-            others = [code for code in range(TRIM_CODES) if code != DEFAULT_CODE]
             searches = {DEFAULT_CODE: points}
-            searches.update(zip(others, pool.map(lambda code: wakeup.search_slip(codes[code], seeds, RESOLUTION)[0], others)))
+        others = [code for code in range(TRIM_CODES) if code != DEFAULT_CODE]
+        with ThreadPoolExecutor(len(others)) as pool:
+            searches.update(zip(others, pool.map(lambda code: search(codes[code], seeds), others)))
         worst = {code: wakeup.worst_point(points) for code, points in searches.items()}
     except (BenchError, OSError, ValueError) as problem:
         print(f"wakeup bench failed: {problem}", file=sys.stderr)

@@ -234,8 +234,9 @@ def test_wakeup_bench_worst_code_at_its_own_phase(tmp_path, monkeypatch, capsys)
 
     references = [run for run in circuit.runs if run[1] is None]
     assert sorted(code for code, _, _ in references) == list(range(8))
-    # code 4 splits its one bracket in four twice, where halving took four runs
-    assert found["transients"] == len(circuit.runs) == 8 + (4 + 3 + 3) + 6 * 2 + (2 + 6)
+    # code 4 splits its one bracket in four twice, where halving took four runs, and code 2 splits
+    # the 492 ns from the far end of that bracket round to its near end three times
+    assert found["transients"] == len(circuit.runs) == 8 + (4 + 3 + 3) + 6 * 2 + (2 + 3 * 3)
 
 
 def test_wakeup_bench_with_a_release_in_hold_that_spoils_a_hold(tmp_path, monkeypatch, capsys):

@@ -28,7 +28,7 @@ No figure moves by more than 0.05 mV, so 5e-4 resolves the rows.
 
 ## Time step of the wake-up and trim benches
 
-The wake-up bench compares held values with a tolerance of 0.4 mV, so its transients run with a largest step of 0.5 ns where the decks keep 0.2 ns. Both were compared at tt and code 4 on a reference run of ten holds and on a release 240 ns into the period:
+The wake-up bench compares held values with a tolerance of 0.4 mV, so its transients run with a largest step of 0.5 ns where the decks kept 0.2 ns. Both were compared at tt and code 4 on a reference run of ten holds and on a release 240 ns into the period:
 
 | Run | 0.2 ns | 0.5 ns | 1 ns |
 |---|---|---|---|
@@ -50,6 +50,17 @@ Once the amplifier was extracted, the trim bench's 24 us transient took about 9.
 | wall time of the whole bench | about 10 min, eight runs sharing | 335 s, nine runs sharing |
 
 No settling figure moves, and after_p2 moves by 0.023 mV, within the 0.05 mV that the tolerance was chosen to resolve.
+
+The gain and function decks moved to 0.5 ns for the same reason. At tt on the extracted core, the clean-clone CI run of 2026-12-25 at 0.2 ns against `signoff sim` at 0.5 ns from a copy of the project that differed only in the step:
+
+| Figure | 0.2 ns | 0.5 ns |
+|---|---|---|
+| gain.error_pct, worst of 8 codes | 0.0209 | 0.02082 |
+| function.error_mv | 0.1513 | 0.1507 |
+| function.drive_reset_mv | 3.6336 | 3.6353 |
+| function.after_p2_mv | 5.211 | 5.1813 |
+
+The largest change is 0.03 mV, in after_p2.
 
 ## CPU time
 

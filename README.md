@@ -36,34 +36,34 @@ The SAR must sample 2 ns before p2 falls. Once p2 has fallen the loop is open an
 
 ## Results
 
-Every figure below is from the schematic (transistors, cap_cmim and kit resistors, with estimated wire loads), from `signoff run signoff/sample_hold.toml` in the CI run of a clean clone with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN in 1948 s. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
+Every figure below is from `.ci/run` on a clean clone (commit e51bce0) with an empty HOME on 2026-12-25, which ended SIGNOFF PASS on the drawn amplifier (signoff/amplifier.toml) and SIGNOFF OPEN on the whole circuit (signoff/sample_hold.toml) in 2056 s. The amplifier core is its extracted layout (doc/layout.md). The other blocks are schematics with estimated wire loads. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 |
-| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0060 | 0.0006 to 0.0093 | |
-| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0017 | 0.0037 | 0.0013 |
+| settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
+| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0071 | 0.0001 to 0.0119 | |
+| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
 | gain_error, worst of 8 codes | at most 0.15 % | 0.021 | 0.015 | 0.078 |
-| gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.102 |
-| gain_mismatch, 8 samples at tt | at most 0.15 % | 0.018 to 0.036 | | |
-| phase_margin, worst of 0 and +-0.8 V | at least 50 deg | 58.98 | 58.80 | 59.48 |
-| cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 65.71 | 60.78 | 69.37 |
-| cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 67.93 | 62.89 | 68.64 |
+| gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.101 |
+| gain_mismatch, 8 samples at tt | at most 0.15 % | 0.018 to 0.039 | | |
+| phase_margin, worst of 0 and +-0.8 V (also the amplifier alone) | at least 50 deg | 59.27 | 59.89 | 59.64 |
+| cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 66.57 | 61.71 | 69.96 |
+| cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 68.56 | 63.47 | 69.36 |
 | wakeup, worst code at its worst phase | at most 2 us | 1.26 | 1.49 | 1.25 |
 | bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.33 |
-| power_down | at most 100 nA | | | 58.6 |
-| supply_current | at most 250 uA | 134.4 | | |
-| function_typical, function | at most 1.5 mV | 0.152 | 0.110 | 0.566 |
-| noise (stretch, .noise estimate) | at most 150 uV | 286, not met | 257, not met | 335, not met |
+| power_down | at most 100 nA | | | 57.9 |
+| supply_current | at most 250 uA | 134.6 | | |
+| function_typical, function | at most 1.5 mV | 0.151 | 0.110 | 0.564 |
+| noise (stretch, .noise estimate) | at most 150 uV | 284, not met | 256, not met | 333, not met |
 | model_agreement | at most 0.15 mV | pending, the model is not built | | |
 | thd (stretch, model) | at most -66 dBc | not measured, the model is not built | | |
-| capture_steady (own row) | at most 0.1 mV | 0.0001 | 0.0001 | 0.0000 |
-| drive_reset (own row) | at most 10 mV | 3.56 | 7.97 | 10.15, not met |
-| held_common_mode (own row) | at most 10 mV | 2.14 | 4.30 | 0.88 |
-| vcmo_track_current, vcmi_track_current (own rows) | at most 1 uA | 0.002, 0.005 | 0.001, 0.004 | 0.002, 0.006 |
-| vhref_track_hold, vlref_track_hold (own rows) | at most 10 mV | 0.11, 0.003 | 0.13, 0.002 | 0.11, 0.003 |
+| capture_steady (own row) | at most 0.1 mV | 0.0000 | 0.0000 | 0.0000 |
+| drive_reset (own row) | at most 10 mV | 3.64 | 7.90 | 10.24, not met |
+| held_common_mode (own row) | at most 10 mV | 2.38 | 4.56 | 1.18 |
+| vcmo_track_current, vcmi_track_current (own rows) | at most 1 uA | 0.002, 0.005 | 0.001, 0.004 | 0.003, 0.006 |
+| vhref_track_hold, vlref_track_hold (own rows) | at most 10 mV | 0.11, 0.007 | 0.13, 0.005 | 0.12, 0.001 |
 
-The planted fault (a mistyped drain net on the bias start-up pull-down) is caught by the bias_startup row. drive_reset misses at fast by 0.15 mV, and signoff/pending lists it with its attempts, together with what is not built yet. The four corner crossings were run once outside CI (doc/crossings.md).
+The drawn core passes the kit's DRC deck, LVS, the own LU.b and wide-metal spacing checks, and keeps each high drive node at 18.7 fF of extracted wiring. The planted faults are caught: a mistyped drain net on the bias start-up pull-down fails the bias_startup row, and a trim unit wired to the other side's switch fails LVS. drive_reset misses at fast by 0.24 mV, and signoff/pending lists it with its attempts, together with what is not built yet. The four corner crossings were run once outside CI, on the schematic (doc/crossings.md).
 
 ## Use
 

@@ -67,8 +67,8 @@ The largest change is 0.03 mV, in after_p2.
 signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.
 
 - The trim bench runs one transient of 16 holds of 1.2 us each (24 us) and three AC runs (0 and +-0.8 V), at each corner and for each of the 8 mismatch samples at tt and at slow. The holds were 3 us long until the floating trim plates were parked, and no hold has moved by 0.0001 mV over its last 0.5 us since.
-- The wake-up bench runs, for each of the 8 codes, a reference run of five holds (2.6 us) and releases of 2.5 to 3.0 us each. Code 4 is searched from four release phases and bisected to 8 ns, and the other codes start from its brackets. It takes 30 transients at tt and fast and 41 at slow, four at a time: the eight reference runs, then the four seed phases of code 4, then its bisection, then the searches of the other seven codes side by side. At slow on the extracted core this took 602 s, against about 24 minutes one run at a time in a whole signoff run (2026-12-25), with the same figures.
-- signoff starts the runs in the order of the rows, so the trim runs of settling and settling_mismatch go first and the wake-up runs start only after the gain and common-mode loop runs, near the middle of the run. The wake-up bench is then the last to finish.
+- The wake-up bench runs, for each of the 8 codes, a reference run of five holds (2.6 us) and releases of 2.4 or 3.1 us each. Code 4 is searched from four release phases, and the other codes start from its final bracket. Every bracket is split in four per round rather than halved, which ends on the same 8 ns grid. The eight reference runs go four at a time, then the four seed phases of code 4, then its rounds of three, then the seven other codes at once, each with its rounds of three. At slow on the extracted core the version that ran four at a time and halved took 602 s with the machine half loaded, against about 24 minutes one run at a time in a whole signoff run, with the same figures. It takes 32 transients at tt and fast and 44 at slow.
+- signoff starts the runs in the order of the rows, so the trim runs of settling and settling_mismatch go first, then the gain runs, and the wake-up runs start only after about 17 minutes. The slow wake-up is then the last bench to finish.
 
 | Run | Wall time |
 |---|---|
@@ -81,5 +81,9 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 | `signoff sim signoff/sample_hold.toml wakeup --corner tt`, 30 transients, shared machine | 885 s |
 | `.ci/run` on a clean clone with an empty HOME, 2026-12-25, wake-up listed after the other benches, two crossing runs sharing the machine | 2616 s |
 | the same with the wake-up and trim benches listed first, idle machine | 1948 s |
+| `signoff run signoff/sample_hold.toml` with the extracted core, every step 0.2 ns but the wake-up's, wake-up one run at a time, shared with other simulations | 3202 s |
+| `.ci/run` on a clean clone, extracted core, trim at 0.5 ns, wake-up four at a time (commit 8b184da) | 1892 s |
+| the same with code 4's brackets split in four (commit a4c3635) | 2181 s |
+| the same with every code split in four and the gain and function decks at 0.5 ns (commit e51bce0) | 2056 s |
 
-The first CI run of 2026-12-25 passed the 30 minute aim of CI by 14 minutes, because the wake-up bench started only after the trim runs, at 22 minutes, and then ran its three corners for 22 minutes. Listed first, it runs beside the trim runs, and the second run took 32.5 minutes, still 2.5 minutes over the aim. The wake-up bench's slow corner (41 transients) is now the longest single bench. Its reference runs of ten holds could be shortened, since a run now holds its value from the first hold on.
+CI stays over its 30 minute aim, by 4.3 minutes in the last run. The extracted core made every transient slower, and the run is bound by CPU: the 19 trim runs take the first 17 minutes of eight cores, and the wake-up bench's slow corner then runs for another 15 minutes beside the remaining benches. The three clean-clone runs above differ by more than their changes, because the time at which the wake-up runs start moves with the finishing order of the trim runs. The largest remaining lever is the trim bench's long hold of 1.2 us, whose last 0.5 us have moved by at most 0.0001 mV at every corner. A shorter long hold was not taken, because the bench's known-answer tests settle a synthetic tail with a 100 ns time constant that a 0.8 us hold would rightly reject.

@@ -48,8 +48,9 @@ def via(cell, x, y, lo, hi):
 
 
 def pin(cell, metal, b, net):
-    """Port shape and its label on the metal's pin and text purposes."""
+    """Port: drawn metal, its pin shape and its label on the metal's pin and text purposes."""
     num = METAL[metal][0]
+    cell.shapes(layer(METAL[metal])).insert(b)
     cell.shapes(LY.layer(num, 2)).insert(b)
     cell.shapes(LY.layer(num, 25)).insert(db.Text(net, db.Trans(b.center().x, b.center().y)))
 
@@ -189,7 +190,6 @@ def draw_class_ab_output():
         via(c, x, y1, 1, 2)
 
     def edge_pin(x0, x1, y, net, size=600):
-        box(c, METAL[3], x0, y - size // 2, x1, y + size // 2)
         pin(c, 3, db.Box(x0, y - size // 2, x1, y + size // 2), net)
 
     y_pairs, y_pmos, y_centre, y_nmos = 17800, 12300, 4100, 1700
@@ -585,10 +585,6 @@ def draw_miller_trim():
               "trim0_b": 91800, "trim1_b": 92400, "trim2_b": 93000}
     gate_p = {"trim0": 79400, "trim1": 78800, "trim2": 78200}
 
-    def port(b, net):
-        box(c, METAL[3], b.left, b.bottom, b.right, b.top)
-        pin(c, 3, b, net)
-
     taps = {}                                     # (track y, net) -> x of every connection
 
     def on(y, net, x):
@@ -681,18 +677,18 @@ def draw_miller_trim():
         on(gate_p[net], net, x)
         on(gate_n[net], net, x)
         y = ((gate_p[net] + gate_n[net]) // 2, gate_n[net] + 50, gate_p[net] - 50)[bit]
-        port(db.Box(0, y - 250, x + 190, y + 250), net)
+        pin(c, 3, db.Box(0, y - 250, x + 190, y + 250), net)
 
     for (y, net), xs in taps.items():
         hwire(c, 2, min(xs) - 300, max(xs) + 300, y)
 
     # PINS
     for net, x in (("low_p", lowx["p"]), ("outp", spine["p"]), ("outn", spine["n"]), ("low_n", lowx["n"])):
-        port(db.Box(x - 300, top - 600, x + 300, top), net)
+        pin(c, 3, db.Box(x - 300, top - 600, x + 300, top), net)
     via(c, width - 800, y_ptap + 250, 1, 3)
     via(c, width - 800, y_ntap + 250, 1, 3)
-    port(db.Box(width - 1000, top - 2000, width, top), "vss")
-    port(db.Box(width - 1000, y_ntap - 750, width, y_ntap + 1250), "vdd")
+    pin(c, 3, db.Box(width - 1000, top - 2000, width, top), "vss")
+    pin(c, 3, db.Box(width - 1000, y_ntap - 750, width, y_ntap + 1250), "vdd")
 
     bounds = c.bbox()
     c.transform(db.Trans(-bounds.left, -bounds.bottom))
@@ -719,9 +715,7 @@ def fc_mos(c, kind, side, u, y, w, l, ng=1):
 def fc_pin(c, x, y, net, w=600):
     """A square Metal3 port on a line end at an edge of the block."""
     y0 = y - w if y > 0 else 0
-    b = db.Box(x - w // 2, y0, x + w // 2, y0 + w)
-    box(c, METAL[3], b.left, b.bottom, b.right, b.top)
-    pin(c, 3, b, net)
+    pin(c, 3, db.Box(x - w // 2, y0, x + w // 2, y0 + w), net)
 
 
 def fc_res(c, name, u, w, l, y0):
@@ -1183,7 +1177,7 @@ def draw_folded_cascode():
 def block_pins(cell):
     """Centre of each labelled pin of a block, read before the block's labels are removed."""
     found = {}
-    for n, spec in METAL.items():
+    for spec in METAL.values():
         for text in cell.shapes(LY.layer(spec[0], 25)).each():
             t = text.text
             found[t.string] = db.Point(t.x, t.y)

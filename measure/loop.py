@@ -84,12 +84,12 @@ def double_injection(voltage_ratio, current_ratio):
     return (tv * ti - 1.0) / denominator
 
 
-def probe_margin(folder):
-    """Phase margin from the tv.txt and ti.txt files that a probe deck writes in folder."""
+def probe_margin(folder, voltage_file="tv.txt", current_file="ti.txt"):
+    """Phase margin from the two injection ratios, tv and ti, that a probe deck writes in folder."""
     from measure.waveform import read_wrdata
 
-    freq, voltage = read_wrdata(folder / "tv.txt", ["tv"])
-    freq_current, current = read_wrdata(folder / "ti.txt", ["ti"])
+    freq, voltage = read_wrdata(folder / voltage_file, ["tv"])
+    freq_current, current = read_wrdata(folder / current_file, ["ti"])
     if freq.shape != freq_current.shape or np.any(freq != freq_current):
-        raise LoopError("the two injection runs have different frequencies")
+        raise LoopError(f"{voltage_file} and {current_file}: the two injection runs have different frequencies")
     return phase_margin(np.real(freq), double_injection(voltage["tv"], current["ti"]))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.loop import LoopError, double_injection, phase_margin
+from measure.loop import LoopError, probe_margin
 from measure.waveform import read_wrdata
 
 OUTPUTS = {"0": 0.0, "0.8": 0.8, "-0.8": -0.8}    # DC differential output, volts, as the deck names its files
@@ -18,11 +18,7 @@ def level_margin(folder, tag):
     output = float(np.real(point["output_diff"][0]))
     if abs(output - OUTPUTS[tag]) > OUTPUT_TOLERANCE_V:
         raise LoopError(f"{tag}: the output sits at {output:.4f} V, not {OUTPUTS[tag]} V")
-    freq, voltage = read_wrdata(folder / f"tv_{tag}.txt", ["tv"])
-    freq_current, current = read_wrdata(folder / f"ti_{tag}.txt", ["ti"])
-    if freq.shape != freq_current.shape or np.any(freq != freq_current):
-        raise LoopError(f"{tag}: the two injection runs have different frequencies")
-    return phase_margin(np.real(freq), double_injection(voltage["tv"], current["ti"]))
+    return probe_margin(folder, f"tv_{tag}.txt", f"ti_{tag}.txt")
 
 
 def main():

@@ -2,21 +2,14 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from measure.loop import LoopError, double_injection, phase_margin
-from measure.waveform import read_wrdata
+from measure.loop import LoopError, probe_margin
 
 CODES = range(8)
 PHASES = ("hold", "track")
 
 
 def code_margin(folder, code, phase="hold"):
-    freq, voltage = read_wrdata(folder / f"tv_{phase}_{code}", ["tv"])
-    freq_current, current = read_wrdata(folder / f"ti_{phase}_{code}", ["ti"])
-    if freq.shape != freq_current.shape or np.any(freq != freq_current):
-        raise LoopError(f"code {code}: the two injection runs have different frequencies")
-    return phase_margin(np.real(freq), double_injection(voltage["tv"], current["ti"]))
+    return probe_margin(folder, f"tv_{phase}_{code}", f"ti_{phase}_{code}")
 
 
 def worst_code(results):

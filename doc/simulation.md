@@ -85,5 +85,6 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 | `.ci/run` on a clean clone, extracted core, trim at 0.5 ns, wake-up four at a time (commit 8b184da) | 1892 s |
 | the same with code 4's brackets split in four (commit a4c3635) | 2181 s |
 | the same with every code split in four and the gain and function decks at 0.5 ns (commit e51bce0) | 2056 s |
+| the same after the review commits, which changed no bench (commit 1c1ad58), same figures | 2451 s |
 
-CI stays over its 30 minute aim, by 4.3 minutes in the last run. The extracted core made every transient slower, and the run is bound by CPU: the 19 trim runs take the first 17 minutes of eight cores, and the wake-up bench's slow corner then runs for another 15 minutes beside the remaining benches. The three clean-clone runs above differ by more than their changes, because the time at which the wake-up runs start moves with the finishing order of the trim runs. The largest remaining lever is the trim bench's long hold of 1.2 us, whose last 0.5 us have moved by at most 0.0001 mV at every corner. A shorter long hold was not taken, because the bench's known-answer tests settle a synthetic tail with a 100 ns time constant that a 0.8 us hold would rightly reject.
+CI stays over its 30 minute aim, by 4 to 11 minutes in the last two runs of the same benches. The extracted core made every transient slower, and the run is bound by CPU: the 19 trim runs take the first 17 minutes of eight cores, and the wake-up bench's slow corner then runs for another 15 minutes beside the remaining benches. The three clean-clone runs above differ by more than their changes, because the time at which the wake-up runs start moves with the finishing order of the trim runs. The largest remaining lever is the trim bench's long hold of 1.2 us, whose last 0.5 us have moved by at most 0.0001 mV at every corner. A shorter long hold was not taken, because the bench's known-answer tests settle a synthetic tail with a 100 ns time constant that a 0.8 us hold would rightly reject.

@@ -22,7 +22,8 @@ vsample sample 0 pwl(0 0.7 260n 0.7 262n -0.7 760n -0.7 762n 0.65 1260n 0.65 126
 + 3760n -0.4 3762n 0.35 4260n 0.35 4262n -0.3 4760n -0.3 4762n 0.25 5260n 0.25 5262n -0.2
 + 5760n -0.2 5762n 0.15 6260n 0.15 6262n -0.1 6760n -0.1 6762n 0.05 7260n 0.05 7262n -0.69)
 
-.tran 0.5n 8u
+* largest step 2 ns ("Simulation tolerance and CPU time", Largest step of 2 ns)
+.tran 0.5n 8u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

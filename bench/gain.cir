@@ -22,7 +22,8 @@ vsample sample 0 pwl(0 0.7 260n 0.7 262n -0.7 760n -0.7 762n 0.7 1260n 0.7 1262n
 + 4260n 0.7 4262n -0.7 4760n -0.7 4762n 0.7 5260n 0.7 5262n -0.7 5760n -0.7 5762n 0.7 6260n 0.7
 + 6262n -0.7 6760n -0.7 6762n 0.7 7260n 0.7 7262n -0.7)
 
-.tran 0.5n 8u
+* largest step 2 ns ("Simulation tolerance and CPU time", Largest step of 2 ns)
+.tran 0.5n 8u 0 2n
 .control
 set wr_singlescale
 set wr_vecnames

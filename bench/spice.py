@@ -57,15 +57,17 @@ def logic_pwl(times, high_at_start=False, edge=0.5e-9):
     return " ".join(f"{t * 1e9:.4f}n {{{v}*vdd}}" for t, v in logic_points(times, high_at_start, edge))
 
 
-def transient_control(stop, data_file, vectors, nodes, step=0.2e-9):
+def transient_control(stop, data_file, vectors, nodes, step=0.2e-9, largest=None):
     """The .tran line and the control block that run it and write the vectors to data_file.
+
+    step is the .tran step; largest, when given, caps the time step instead of step.
 
     Only the nodes that are read are saved, since a whole-circuit run that keeps every node holds
     hundreds of megabytes for each 10 us of transient.
     """
     return [
         ".save " + " ".join(f"v({node})" for node in nodes),
-        f".tran {step * 1e9:g}n {stop * 1e9:.1f}n",
+        f".tran {step * 1e9:g}n {stop * 1e9:.1f}n" + (f" 0 {largest * 1e9:g}n" if largest else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -14,7 +14,8 @@ from trim.procedure import DEFAULT_CODE, TRIM_CODES, TrimError, choose_code, for
 
 STEP = 0.8              # full-scale step, volts differential
 LONG_HOLD = 1.2e-6     # every tail left ends well inside it, and the bench checks its last 0.5 us
-TIME_STEP = 0.5e-9     # largest time step, see doc/simulation.md
+TIME_STEP = 0.5e-9     # .tran step
+LARGEST_STEP = 2e-9    # largest time step ("Simulation tolerance and CPU time", Largest step of 2 ns)
 EDGE = 0.5e-9
 
 
@@ -76,7 +77,7 @@ def transient_deck(title, sweep, data_file):
         f"vsample sample 0 pwl({sweep.sample()})",
         "bsig_p sig_p 0 v={vdd/2}+0.5*v(sample)",
         "bsig_n sig_n 0 v={vdd/2}-0.5*v(sample)",
-    ] + transient_control(sweep.schedule.end, data_file, "v(outp,outn)", ["outp", "outn"], TIME_STEP)
+    ] + transient_control(sweep.schedule.end, data_file, "v(outp,outn)", ["outp", "outn"], TIME_STEP, LARGEST_STEP)
     return "\n".join(lines) + "\n"
 
 

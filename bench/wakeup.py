@@ -21,7 +21,8 @@ BIAS_BAND = 0.5e-3
 PHASES = (0.0, 125e-9, 250e-9, 375e-9)
 RESOLUTION = 8e-9
 EDGE = 0.5e-9
-STEP = 0.5e-9               # largest time step, see doc/simulation.md
+STEP = 0.5e-9               # .tran step
+LARGEST_STEP = 2e-9         # largest time step ("Simulation tolerance and CPU time", Largest step of 2 ns)
 WORKERS = 4                 # ngspice runs at a time, each on one thread
 SPLITS = 3                  # phases run side by side in each round of a search
 
@@ -80,7 +81,7 @@ def deck(code, end, release=None, data_file="wake.txt"):
         lines += [f".include {ROOT}/bench/awake.inc"]
     else:
         lines += [".ic " + " ".join(f"{node}={value}" for node, value in LEAKED.items())]
-    lines += transient_control(end, data_file, "v(outp,outn) v(xdut.isnk_fc)", ["outp", "outn", "xdut.isnk_fc"], STEP)
+    lines += transient_control(end, data_file, "v(outp,outn) v(xdut.isnk_fc)", ["outp", "outn", "xdut.isnk_fc"], STEP, LARGEST_STEP)
     return "\n".join(lines) + "\n"
 
 

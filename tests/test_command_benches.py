@@ -32,7 +32,7 @@ def signoff_files(tmp_path, monkeypatch):
 
 
 def stop_of(deck):
-    return float(re.search(r"^\.tran \S+n (\S+)n$", deck, re.M).group(1)) * 1e-9
+    return float(re.search(r"^\.tran \S+n (\S+)n( 0 \S+n)?$", deck, re.M).group(1)) * 1e-9
 
 
 # TRIM BENCH

@@ -62,6 +62,38 @@ The gain and function decks moved to 0.5 ns for the same reason. At tt on the ex
 
 The largest change is 0.03 mV, in after_p2.
 
+### Largest step of 2 ns
+
+A 0.5 ns step still bounds the runs: in the trim bench's sweep at tt, 94 % of the 48996 time points were taken at exactly 0.5 ns, because `.tran 0.5n` caps the step at 0.5 ns and the long, quiet holds never need less. The truncation-error control of ngspice already shortens the step at every clock edge and source corner, so the cap was raised and the .tran step kept: the decks now read `.tran 0.5n STOP 0 2n` (trim, wake-up, gain and function). bench/spice.py writes the cap from the `largest` argument of transient_control.
+
+The trim sweep deck of the clean-clone CI run at commit 1c1ad58 (tt, extracted core) was run by hand four times, four runs sharing the machine, differing only in the cap:
+
+| Largest step | 0.5 ns | 1 ns | 2 ns | 5 ns |
+|---|---|---|---|---|
+| wall time of the 23.3 us sweep | 467 s | 277 s | 172 s | 131 s |
+| time points | 48996 | 25951 | 14526 | 7799 |
+| error_mv at codes 0 to 7 | 0.0005 0.0010 0.0015 0.0018 0.0020 0.0020 0.0018 0.0016 | the same | codes 3, 6 and 7 up by 0.0001 | every code up by 0.0001 or 0.0002 |
+| mid-hold error, LSB, codes 0 to 7 | 1 0 1 1 1 1 1 1 | the same | the same | 0 1 1 1 0 0 0 1 |
+| code chosen | 4 | 4 | 4 | 4 |
+| after_p2_mv | 5.9812 | 5.9678 | 5.9678 | 5.9678 |
+
+At 5 ns the mid-hold captures move across LSB boundaries, so the procedure's input changes; 2 ns keeps every capture and moves no settling figure by more than 0.0001 mV. Then each bench was run with `signoff sim signoff/sample_hold.toml BENCH --corner C` from a copy of the project that differed from commit d542353 only in this change, on 2026-12-25, against the figures of the CI run at commit 1c1ad58 (0.5 ns), all on the extracted core:
+
+| Figure | 0.5 ns (CI 1c1ad58) | 2 ns (`signoff sim`) |
+|---|---|---|
+| settling, slow | 0.0036 mV | 0.0036 mV |
+| settling_mismatch, slow, 8 samples | 0.0001 to 0.0119 mV, code 4 in each | 0.0001 to 0.0120 mV, code 4 in each; no sample moves by more than 0.0001 mV |
+| phase_margin, slow | 59.89 deg | 59.89 deg |
+| after_p2_mv, slow and its 8 samples | | within 0.026 mV |
+| wakeup, tt and slow, every code | 1.2586 us and 1.4852 us | the same; 32 and 44 transients |
+| gain_error, tt / fast | 0.02082 / 0.07796 % | 0.02085 / 0.07761 % |
+| gain_mismatch, tt, worst of 8 | 0.03858 % | 0.03854 % |
+| gain_error_low_supply, fast vdd=1.08 | 0.10117 % | 0.10113 % |
+| function, tt / fast | 0.1507 / 0.5644 mV | 0.1508 / 0.5620 mV |
+| drive_reset, tt / fast | 3.6353 / 10.2369 mV | 3.6382 / 10.2370 mV |
+
+The largest change is 0.00035 % of gain error at fast and 0.0024 mV of function error, against limits of 0.15 % and 1.5 mV; no row changes its verdict. With up to 30 runs sharing the eight cores, the slow wake-up bench took 504 s and the slow trim bench with its eight samples 365 s.
+
 ## CPU time
 
 signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.

@@ -36,12 +36,12 @@ The SAR must sample 2 ns before p2 falls. Once p2 has fallen the loop is open an
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone (commit e51bce0) with an empty HOME on 2026-12-25, which ended SIGNOFF PASS on the drawn amplifier (signoff/amplifier.toml) and SIGNOFF OPEN on the whole circuit (signoff/sample_hold.toml) in 2056 s. The amplifier core is its extracted layout (doc/layout.md). The other blocks are schematics with estimated wire loads. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
+Every figure below is from `.ci/run` on a clean clone (commit 259cd72) with an empty HOME on 2026-12-25, which ended SIGNOFF PASS on the drawn amplifier (signoff/amplifier.toml) and SIGNOFF OPEN on the whole circuit (signoff/sample_hold.toml) in 1440 s. The amplifier core is its extracted layout (doc/layout.md). The other blocks are schematics with estimated wire loads. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
-| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0071 | 0.0001 to 0.0119 | |
+| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0072 | 0.0001 to 0.0120 | |
 | settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
 | gain_error, worst of 8 codes | at most 0.15 % | 0.021 | 0.015 | 0.078 |
 | gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.101 |
@@ -53,7 +53,7 @@ Every figure below is from `.ci/run` on a clean clone (commit e51bce0) with an e
 | bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.33 |
 | power_down | at most 100 nA | | | 57.9 |
 | supply_current | at most 250 uA | 134.6 | | |
-| function_typical, function | at most 1.5 mV | 0.151 | 0.110 | 0.564 |
+| function_typical, function | at most 1.5 mV | 0.151 | 0.110 | 0.562 |
 | noise (stretch, .noise estimate) | at most 150 uV | 284, not met | 256, not met | 333, not met |
 | model_agreement | at most 0.15 mV | pending, the model is not built | | |
 | thd (stretch, model) | at most -66 dBc | not measured, the model is not built | | |

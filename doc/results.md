@@ -1,6 +1,6 @@
 # Results
 
-These figures come from one run: `.ci/run` on a clean clone of the project (commit e51bce0) with an empty HOME, on 2026-12-25, which runs the pytest tests (341 passed), the own layout checks and then `signoff run` on signoff/amplifier.toml (SIGNOFF PASS) and signoff/sample_hold.toml (SIGNOFF OPEN). It took 2056 s on 8 cores with no other simulation running. The amplifier core is the extracted layout (Magic, capacitance only, doc/layout.md). bias, cmfb, flip_around and phase_drivers are simulated from their schematics, with the estimated wire loads of sample_hold.spice and flip_around.spice. signoff labels such rows "schematic" because not every block is drawn. The circuit is the one described in doc/track-state.md.
+These figures come from one run: `.ci/run` on a clean clone of the project (commit 259cd72) with an empty HOME, on 2026-12-25, which runs the pytest tests (341 passed), the own layout checks and then `signoff run` on signoff/amplifier.toml (SIGNOFF PASS) and signoff/sample_hold.toml (SIGNOFF OPEN). It took 1440 s on 8 cores with no other simulation running. The transients of the trim, wake-up, gain and function benches run with a largest step of 2 ns (doc/simulation.md). The amplifier core is the extracted layout (Magic, capacitance only, doc/layout.md). bias, cmfb, flip_around and phase_drivers are simulated from their schematics, with the estimated wire loads of sample_hold.spice and flip_around.spice. signoff labels such rows "schematic" because not every block is drawn. The circuit is the one described in doc/track-state.md.
 
 ## Rows
 
@@ -9,11 +9,11 @@ The margin is the distance from the worst figure to the limit.
 | Row | Limit | tt | slow | fast | Worst, at | Margin |
 |---|---|---|---|---|---|---|
 | settling | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 | 0.0036, slow | 0.396 mV |
-| settling_mismatch | at most 0.4 mV | 0.0003 to 0.0071 | 0.0001 to 0.0119 | | 0.0119, slow sample 1 | 0.388 mV |
+| settling_mismatch | at most 0.4 mV | 0.0003 to 0.0072 | 0.0001 to 0.0120 | | 0.0120, slow sample 1 | 0.388 mV |
 | settling_untrimmed (stretch) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 | 0.0036, slow | 0.396 mV |
-| gain_error | at most 0.15 % | 0.0208 | 0.0154 | 0.0780 | 0.0780, fast | 0.072 % |
-| gain_error_low_supply (own) | at most 0.15 % | | | 0.1012 (1.08 V) | 0.1012, fast at 1.08 V | 0.049 % |
-| gain_mismatch | at most 0.15 % | 0.0184 to 0.0386 | | | 0.0386, tt sample 1 | 0.111 % |
+| gain_error | at most 0.15 % | 0.0209 | 0.0154 | 0.0776 | 0.0776, fast | 0.072 % |
+| gain_error_low_supply (own) | at most 0.15 % | | | 0.1011 (1.08 V) | 0.1011, fast at 1.08 V | 0.049 % |
+| gain_mismatch | at most 0.15 % | 0.0184 to 0.0385 | | | 0.0385, tt sample 1 | 0.111 % |
 | phase_margin | at least 50 deg | 59.27 | 59.89 | 59.64 | 59.27, tt | 9.3 deg |
 | phase_margin of the amplifier alone (amplifier.toml) | at least 50 deg | 59.27 | 59.89 | 59.64 | 59.27, tt | 9.3 deg |
 | cm_phase_margin | at least 50 deg | 66.57 | 61.71 | 69.96 | 61.71, slow (code 0) | 11.7 deg |
@@ -23,7 +23,7 @@ The margin is the distance from the worst figure to the limit.
 | power_down | at most 100 nA | | | 57.91 | 57.91, fast | 42.1 nA |
 | supply_current | at most 250 uA | 134.56 | | | 134.56, tt | 115.4 uA |
 | function_typical | at most 1.5 mV | 0.151 | | | 0.151, tt | 1.35 mV |
-| function | at most 1.5 mV | 0.151 | 0.110 | 0.564 | 0.564, fast | 0.94 mV |
+| function | at most 1.5 mV | 0.151 | 0.110 | 0.562 | 0.562, fast | 0.94 mV |
 | noise (stretch) | at most 150 uV | 283.8 | 255.7 | 332.8 | 332.8, fast | missed by 183 uV |
 | capture_steady (own) | at most 0.1 mV | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.1 mV |
 | drive_reset (own) | at most 10 mV | 3.64 | 7.90 | 10.24 | 10.24, fast | missed by 0.24 mV |
@@ -39,9 +39,9 @@ model_agreement and thd wait for the model. The planted faults are caught: bias_
 
 | Corner | Code chosen | End-of-hold error against its own long hold, codes 0 to 7 (mV) | Mid-hold error, worse direction, codes 0 to 7 (LSB) |
 |---|---|---|---|
-| tt | 4 | 0.0005, 0.0010, 0.0015, 0.0018, 0.0020, 0.0020, 0.0018, 0.0016 | 1, 0, 1, 1, 1, 1, 1, 1 |
-| slow | 4 | 0.0017, 0.0028, 0.0036, 0.0038, 0.0036, 0.0031, 0.0024, 0.0017 | 0, 1, 1, 0, 0, 1, 0, 0 |
-| fast | 4 | 0.0007, 0.0010, 0.0013, 0.0014, 0.0014, 0.0013, 0.0010, 0.0007 | 0, 0, 0, 0, 0, 0, 0, 0 |
+| tt | 4 | 0.0005, 0.0010, 0.0015, 0.0019, 0.0020, 0.0020, 0.0019, 0.0017 | 1, 0, 1, 1, 1, 1, 1, 1 |
+| slow | 4 | 0.0018, 0.0029, 0.0036, 0.0038, 0.0036, 0.0031, 0.0024, 0.0017 | 0, 1, 1, 0, 0, 1, 1, 0 |
+| fast | 4 | 0.0007, 0.0010, 0.0013, 0.0014, 0.0014, 0.0013, 0.0010, 0.0008 | 0, 0, 0, 0, 0, 0, 0, 0 |
 
 Every hold is a 1.2 us long hold, read at the SAR capture and at its own end. Their last 0.5 us moved by at most 0.0001 mV at every corner. The differential margin at +-0.8 V was 59.49, 60.63 and 59.83 degrees at tt, slow and fast, against 59.27, 59.89 and 59.64 at 0 V, so the rest state sets the row. The loop crosses unity gain at 19.3, 17.0 and 20.9 MHz.
 
@@ -49,8 +49,8 @@ Every hold is a 1.2 us long hold, read at the SAR capture and at its own end. Th
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| output change in the 2 ns after p2 falls, function bench (mV) | 5.18 | 4.14 | 6.53 |
-| the same over the trim sweep (mV) | 5.98 | 4.89 | 7.46 |
+| output change in the 2 ns after p2 falls, function bench (mV) | 5.17 | 4.14 | 6.56 |
+| the same over the trim sweep (mV) | 5.97 | 4.89 | 7.40 |
 | wake-up at release phases 0, 125, 250, 375 ns, code 4 (us) | 0.993, 0.868, 1.243, 1.118 | 0.993, 1.368, 1.243, 1.118 | 0.993, 0.868, 1.243, 1.118 |
 | release phase of the worst wake-up, every code (ns) | 234.4 | 7.8 | 242.2 |
 | bias line settled after release, one-period average (us) | 1.03 | 1.29 | 1.02 |

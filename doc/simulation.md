@@ -100,7 +100,7 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 
 - The trim bench runs one transient of 16 holds of 1.2 us each (24 us) and three AC runs (0 and +-0.8 V), at each corner and for each of the 8 mismatch samples at tt and at slow. The holds were 3 us long until the floating trim plates were parked, and no hold has moved by 0.0001 mV over its last 0.5 us since.
 - The wake-up bench runs, for each of the 8 codes, a reference run of five holds (2.6 us) and releases of 2.4 or 3.1 us each. Code 4 is searched from four release phases, and the other codes start from its final bracket. Every bracket is split in four per round rather than halved, which ends on the same 8 ns grid. The eight reference runs go four at a time, then the four seed phases of code 4, then its rounds of three, then the seven other codes at once, each with its rounds of three. At slow on the extracted core the version that ran four at a time and halved took 602 s with the machine half loaded, against about 24 minutes one run at a time in a whole signoff run, with the same figures. It takes 32 transients at tt and fast and 44 at slow.
-- signoff starts the runs in the order of the rows, so the trim runs of settling and settling_mismatch go first, then the gain runs, and the wake-up runs start only after about 17 minutes. The slow wake-up is then the last bench to finish.
+- signoff starts the runs in the order of the rows, so the trim runs of settling and settling_mismatch go first, then the gain runs, and the wake-up runs start after them. With the 2 ns cap (commit 259cd72) the 19 trim runs ended 10.5 minutes into the spec check, the slow wake-up 21 minutes in, and the spec check took 1289 s of the run's 1440 s.
 
 | Run | Wall time |
 |---|---|
@@ -118,5 +118,6 @@ signoff runs the benches of a configuration in parallel, up to eight ngspice run
 | the same with code 4's brackets split in four (commit a4c3635) | 2181 s |
 | the same with every code split in four and the gain and function decks at 0.5 ns (commit e51bce0) | 2056 s |
 | the same after the review commits, which changed no bench (commit 1c1ad58), same figures | 2451 s |
+| the same with the trim, wake-up, gain and function transients capped at 2 ns (commit 259cd72) | 1440 s |
 
-CI stays over its 30 minute aim, by 4 to 11 minutes in the last two runs of the same benches. The extracted core made every transient slower, and the run is bound by CPU: the 19 trim runs take the first 17 minutes of eight cores, and the wake-up bench's slow corner then runs for another 15 minutes beside the remaining benches. The three clean-clone runs above differ by more than their changes, because the time at which the wake-up runs start moves with the finishing order of the trim runs. The largest remaining lever is the trim bench's long hold of 1.2 us, whose last 0.5 us have moved by at most 0.0001 mV at every corner. A shorter long hold was not taken, because the bench's known-answer tests settle a synthetic tail with a 100 ns time constant that a 0.8 us hold would rightly reject.
+The three clean-clone runs at 0.5 ns differ by more than their changes, because the time at which the wake-up runs start moves with the finishing order of the trim runs. Those runs stayed over the 30 minute aim, by 4 to 11 minutes in the last two: the extracted core made every transient slower, and 94 % of the time points of a trim sweep were taken at the 0.5 ns cap. With the cap at 2 ns (Largest step of 2 ns, above) the clean-clone run took 1440 s, within the aim. Its figures moved from those of commit 1c1ad58 by no more than the changes listed there, except one mid-hold capture of the slow trim bench: code 6 now reads 1 LSB where it read 0, and the procedure still picks code 4 (doc/results.md, Trim bench). The trim bench's long hold of 1.2 us stays as it is, since its known-answer tests settle a synthetic tail with a 100 ns time constant that a 0.8 us hold would rightly reject.

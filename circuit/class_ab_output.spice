@@ -9,7 +9,7 @@ xhead vdd_out pd_t vdd vdd sg13_lv_pmos w=40u l=0.35u ng=8 as=11.6p ad=11.6p ps=
 * OUTPUT DEVICES
 * Quiescent current is 12 times the 2 uA replica branch, 24 uA a side.
 xop_p outp high_p vdd_out vdd_out sg13_lv_pmos w=36u l=0.2u ng=12 as=10.4p ad=10.4p ps=73u pd=73u ; 0.48 V VSG at slow, 0.13 pF gate
-xon_p outp low_p vss vss sg13_lv_nmos w=12u l=1u ng=12 as=3.5p ad=3.5p ps=25u pd=25u    ; 0.5 um for a higher VGS at fast, where the folding stack needs the room
+xon_p outp low_p vss vss sg13_lv_nmos w=12u l=1u ng=12 as=3.5p ad=3.5p ps=25u pd=25u    ; 1 um for a low threshold at slow, where the class-AB loop must fit 1.08 V
 xop_n outn high_n vdd_out vdd_out sg13_lv_pmos w=36u l=0.2u ng=12 as=10.4p ad=10.4p ps=73u pd=73u
 xon_n outn low_n vss vss sg13_lv_nmos w=12u l=1u ng=12 as=3.5p ad=3.5p ps=25u pd=25u
 

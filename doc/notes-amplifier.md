@@ -48,7 +48,7 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 
 - What failed: in the second whole-circuit run the trim bench stopped at slow with "loop phase is -31.6 deg at 1000 Hz, not near 0".
 - Cause: the loop gain at slow is near 80 dB, so the dominant pole lies near 1.6 kHz and the phase had already turned at the first point of the sweep. The routine rightly refuses a loop whose low-frequency phase it cannot see.
-- Fix: both loop benches sweep from 10 Hz. The 1 G DC paths of the hold network take over from the capacitors only below about 1 Hz, so 10 Hz still shows the capacitive loop.
+- Fix: both loop benches sweep from 10 Hz. The 1 G DC paths of the hold network take over from the 1.5 pF capacitors below about 106 Hz (1 Gohm against 1.5 pF), so the first decade of the sweep sees the loop closed through those paths. The loop keeps its full low-frequency gain and a phase near zero there, which is what the routine checks, and the crossover near 20 MHz lies five decades above.
 
 ## Mid-hold errors at slow have no order
 

@@ -114,3 +114,12 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 - Attempt 2: a 4 um floating-pair nmos, 32 um wide, with its replica, gave 8.98 mV at fast, but the phase margin at slow fell from 58.8 to 50.1 degrees (`signoff sim signoff/sample_hold.toml trim --corner slow --samples 0`), because each high drive node is driven through the floating pair.
 - Attempt 3: 16 um by 4 um gave 8.0 mV and 51.1 degrees, and 16 um by 3 um gave 8.8 mV and 54.9 degrees (same benches).
 - Status: the floating-pair nmos stays 16 um by 2 um, with 58.8 degrees at slow. Every attempt that meets the row takes 4 to 9 degrees of phase margin at slow, which the drawn core needs for its parasitics and mismatch. The row stays unmet at fast with 10.15 mV, on signoff/pending. The quiescent rows, which show that the track state is the hold state, are met at every corner.
+
+## Folding stack out of saturation at fast
+
+- What failed: at ff and 85 C the folding sink sat 50 mV inside its vdss, the top source 2 mV and the pmos cascode 29 mV, at 1.32 V (ff_wcs: the pmos cascode 69 mV inside, the nmos cascode 52 mV). The first-stage gain fell to 34 at fast and 30 at 1.08 V, against 131 at tt, and over 8 mismatch samples at fast and 1.08 V the gain error reached 0.166 % against the specification's 0.15 % (`signoff sim bench/devices/devices.toml amplifier_op --corner fast --schematic` at commit 9e7e891, and the crossings configuration for the crossings).
+- Cause: the low node is the gate of the output nmos, 0.28 to 0.30 V at the fast conditions, while the sink, its 30 mV degeneration and the cascode needed about 0.45 V. The folding node was set by 2 uA in a 75 k rhigh resistor, which does not follow vdss with temperature and moves with the rhigh corner against the rppd of the bias core, so ss_bcs squeezed the sink and ff_wcs the cascodes.
+- Attempt 1: no degeneration on the sinks, the top sources and their references, and the cascode-bias resistors in rppd, like the resistor of the bias core. The drop is then proportional to absolute temperature and the sink margin became nearly the same at every condition. Worst margin -29 mV at fast (nmos cascode), first-stage gain 46 at fast.
+- Attempt 2: sinks, top sources and both cascodes at half their current density (twice the width, the references with them). vdss fell by 10 to 20 mV. Worst -23 mV at fast, first-stage gain 53.
+- Attempt 3: the two cascode-bias resistors swept (nmos side 120, 135, 150 and 175 um of 0.5 um rppd, pmos side 80 to 125 um) to centre each stack at the fast conditions. 135 um and 90 um leave the worst device at -6, -10 and -14 mV at fast, ff_hot_low and ff_wcs, and every device at least 14 mV above vdss at tt, slow and the two slow crossings (doc/sizing.md, Headroom of the signal path).
+- Status: the 50 mV aim is out of reach at the fast conditions with this output stage, for the reason in doc/sizing.md. The gain that it costs is met: over 8 mismatch samples at fast and 1.08 V the gain error is now 0.052 to 0.072 % (`signoff sim signoff/sample_hold.toml gain --corner fast --schematic --samples 8 --at vdd=1.08`), and the phase margin over 8 samples at fast is 56.2 to 62.1 degrees. The shortfall stays on signoff/pending with its figures.

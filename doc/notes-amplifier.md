@@ -39,10 +39,64 @@ These notes keep the failures met while sizing the folded-cascode first stage, t
 
 ## Hold-phase noise above the stretch limit
 
-- What is seen: the noise bench gives 74.8 uV sampled in track, close to the 2kT/Cs of 1.5 pF, and 275.5 uV from the hold phase at tt, 285.5 uV in all, against the 150 uV stretch limit (`signoff sim signoff/sample_hold.toml noise --corner tt`, .noise estimate on the schematic after the track-state change).
-- Density: the hold-phase output density is flat at 35 nV per root hertz from 3 to 30 MHz, which with beta near 1 is the input-referred density of the amplifier. An earlier version of this note gave 21 nV, read from a stand-in bench, and that figure was wrong. Three quarters of the power lies between 10 and 100 MHz, and the noise bandwidth at 35 nV is 62 MHz (read from the same run's hold_noise.txt).
-- Analysis: the hold-phase power goes as kT (1 + eta) / Cc at a fixed unity-gain frequency gm1/Cc, because the noise bandwidth grows with gm1 as fast as the density falls. Reaching 150 uV in all needs the hold part near 130 uV, a quarter of today's power, so Cc near 4 to 5 pF and gm1 near 600 to 700 uS at the same damping and slew rate. The tail and sinks then grow fourfold, about 110 uA more at tt, which passes the 250 uA row with the 134 uA that the macro draws now.
-- Decision: the first stage keeps its size. Doubling gm1 and Cc would bring the hold part near 195 uV and the total near 210 uV, still above the stretch limit, for about 45 uA more at tt, a Miller bank twice the area to draw, and twice the input-pair capacitance on the top plates. The supply-current row, which gates, would lose 45 of its 116 uA of margin for a row that gates nothing. The noise row stays a printed stretch row.
+- What is seen: the noise bench gives 74.8 uV sampled in track, close to the 2kT/Cs of 1.5 pF, and 323.0 uV from the hold phase at tt, 331.5 uV in all, against the 150 uV stretch limit (`signoff sim signoff/sample_hold.toml noise --corner tt --schematic --samples 0`, .noise estimate on the schematic of the amplifier, with the folding sinks and top sources undegenerated). The same bench gives 299.4 uV at slow and 392.8 uV at fast. The last CI run on the extracted core, made before the sinks and top sources lost their degeneration, gave 283.8, 255.7 and 332.8 uV.
+- Density: the hold-phase output density is 105 nV per root hertz at 100 kHz, where flicker noise leads, and 42 to 45 nV from 3 to 30 MHz. With beta near 1 the latter is the input-referred density of the amplifier.
+
+### Breakdown by device and band
+
+The device bench noise_breakdown repeats the hold run of the noise bench with every noise source of every device written out, sums the sources by device group and integrates each band. Its total at code 4 is the 323.0 uV of the noise bench. The table below is a .noise estimate on the schematic of the amplifier, whose layout is being redrawn, at tt and code 4, made at commit 8f03dd6 by
+
+```
+signoff sim bench/devices/devices.toml noise_breakdown --corner tt --schematic
+```
+
+which writes the same table for codes 0 and 7 next to its raw files. Figures are uV rms at the differential output. The flicker part counts the flicker sources alone over the whole sweep, and the share is of the total power. The tail and the bias read zero because their noise reaches both sides alike and leaves the differential output.
+
+| Group | 100 kHz to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 100 MHz to 10 GHz | All | Flicker part | Share of power |
+|---|---|---|---|---|---|---|---|
+| top sources | 32.1 | 82.3 | 181.8 | 40.3 | 206.1 | 34.8 | 40.7 % |
+| folding sinks | 27.6 | 73.3 | 128.8 | 15.8 | 151.6 | 25.7 | 22.0 % |
+| input pair | 42.1 | 64.9 | 97.6 | 11.6 | 125.0 | 62.3 | 15.0 % |
+| floating pairs | 0.4 | 11.8 | 101.1 | 37.5 | 108.5 | 8.1 | 11.3 % |
+| output stage | 0.5 | 8.6 | 72.1 | 37.9 | 82.0 | 15.2 | 6.4 % |
+| nulling resistors | 0.2 | 5.5 | 47.4 | 20.1 | 51.8 | 0.0 | 2.6 % |
+| switches | 3.7 | 11.8 | 23.5 | 19.1 | 32.7 | 0.0 | 1.0 % |
+| pmos cascodes | 0.9 | 2.4 | 16.5 | 15.5 | 22.8 | 2.3 | 0.5 % |
+| CMFB | 0.0 | 0.1 | 5.6 | 17.0 | 17.9 | 0.0 | 0.3 % |
+| nmos cascodes | 1.9 | 4.5 | 8.9 | 3.6 | 10.7 | 2.2 | 0.1 % |
+| bench sources and loads | 0.0 | 0.0 | 0.3 | 3.9 | 3.9 | 0.0 | 0.0 % |
+| MIM series resistance | 0.0 | 0.1 | 0.3 | 0.1 | 0.4 | 0.0 | 0.0 % |
+| bias | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 % |
+| tail | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 % |
+| total | 59.8 | 129.5 | 278.9 | 78.6 | 323.0 | 77.9 | 100 % |
+
+The same run at codes 0 and 7 shows which band follows the Miller capacitance. Cc is the fixed capacitor and the selected units at 1.5 fF per square micron, perimeter left out.
+
+| Code | Cc (pF) | 100 kHz to 1 MHz | 1 to 10 MHz | 10 to 100 MHz | 100 MHz to 10 GHz | All |
+|---|---|---|---|---|---|---|
+| 0 | 0.65 | 59.8 | 130.4 | 357.7 | 77.9 | 393.2 |
+| 4 | 1.06 | 59.8 | 129.5 | 278.9 | 78.6 | 323.0 |
+| 7 | 1.36 | 59.8 | 128.1 | 248.5 | 79.1 | 296.6 |
+
+### What limits the noise
+
+- The 10 to 100 MHz band, around the loop crossover near 20 MHz, holds 75 % of the power, and it is the only band that follows 1/Cc. Its power at codes 0, 4 and 7 stands in the ratio 2.07 to 1.26 to 1, against 2.08 to 1.29 to 1 for 1/Cc, while the other bands move by less than 2 % over the codes. Within that band the first stage's part falls as 1/Cc or faster, and the part of the floating pairs, output stage and nulling resistors stays nearly constant.
+- The earlier version of this note took the whole hold-phase power to go as kT (1 + eta) / Cc at a fixed gm1/Cc. That holds only for the first stage's part of the 10 to 100 MHz band.
+- The folding sinks and top sources give 63 % of the power, four times the 15 % of the input pair. The same run reads 594 uS for a sink and 340 uS for a top source against 159 uS for an input device, and each adds its drain noise current to the branch current that the input pair steers.
+- The first-stage change raised their part. Without degeneration and at half the density the sinks went from 488 to 594 uS and the top sources from 278 to 340 uS. The hold part at code 4 rose from 275.4 to 323.0 uV, and their share from 48 % to 63 % (the breakdown deck hand-run on the previous first stage, not kept). The density at 100 kHz rose from 95 to 105 nV.
+- Flicker sources give 78 uV, 6 % of the power, and the input pair's 62 uV is most of it. The band from 100 kHz to 1 MHz holds 3 %, so flicker noise does not limit the row.
+- The output side (floating pairs, output stage, nulling resistors, switches and CMFB) gives 150 uV, 22 % of the power, nearly all of it above 10 MHz.
+
+### What a redesign needs
+
+- 150 uV in all, less the 74.8 uV sampled in track, leaves 130 uV for the hold phase, a sixth (1/6.2) of today's power. No group holds more than 41 % of it, so no change to one group can meet the row. With no noise at all from the sinks and top sources the hold part would still be 197 uV and the total 211 uV. Without the whole 10 to 100 MHz band it would be 163 uV and 179 uV.
+- The route of the earlier version of this note, Cc near 4 to 5 pF and gm1 near 600 to 700 uS at the same unity-gain frequency, makes the first stage about four times larger. With every first-stage device four times wider at four times the current, the first stage is four copies in parallel and its power falls fourfold in every band, flicker included. With the output side as it is, that gives 207 uV in hold and 220 uV in all (202 and 215 uV at four and a half times). Even if the output side fell by the same factor, as for a whole amplifier four times larger, the hold part would be 161 uV and the total 178 uV.
+- The breakdown deck was hand-run, and not kept, on a copy of the netlist with that fourfold first stage. The input pair, tail, sinks, top sources and cascodes had four times their widths and currents, the Miller capacitors and trim switches were four times larger, the nulling resistors a quarter, and the output stage was left as it is. It read gm1 634 uS and 212 uV in hold. Below 1 MHz the density fell 3.7 to 3.8 times in power, as the scaling predicts, but the loop peaked between 10 and 20 MHz, a sign of less damping with the output stage left as it is. Its phase margin was not run. The route would need a larger output stage as well to keep the damping.
+- Meeting the row therefore needs the hold-phase power cut about sixfold in the first stage and in the output side together, at the same damping. Each part's power falls at best as the size of its own devices, so that means both stages and the Miller capacitor about six times larger. The first stage alone draws 56 uA at tt by design (24 uA of tail and 16 uA in each top source), and six times that is 280 uA more, beyond the 115 uA of margin that the 250 uA supply row had in the last recorded CI run (134.6 uA).
+
+### Decision
+
+- The circuit is not changed for this row. The noise row gates nothing, and every route that the breakdown supports would take supply current that the gating supply row does not have. The row stays a printed stretch row on the pending list.
 
 ## The loop sweep started above the dominant pole at slow
 

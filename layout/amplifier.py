@@ -35,12 +35,13 @@ def vwire(cell, metal, x, y0, y1, w=260):
     return box(cell, METAL[metal], x - w // 2, y0, x + w // 2, y1)
 
 
-def via(cell, x, y, lo, hi):
-    """A stack of vias centred on (x, y) from metal lo to metal hi, with a square pad on each metal."""
+def via(cell, x, y, lo, hi, track=False):
+    """A stack of vias centred on (x, y) from metal lo to metal hi, with a square pad on each metal,
+    or none on metal lo where it lands on a track of that metal."""
     for n in range(lo, hi):
         s = VIA_SIZE[n] // 2
         box(cell, VIA[n], x - s, y - s, x + s, y + s)
-    for n in range(lo, hi + 1):
+    for n in range(lo + track, hi + 1):
         p = PAD[n] // 2
         if n == lo == 1 or n == hi == 1:
             p = PAD[1] // 2
@@ -699,6 +700,14 @@ def draw_miller_trim():
 
 FC_CX = 46000     # centre line; the p side is drawn to the left of it, the n side mirrored to the right
 FC_TOP = 61000    # top edge
+GAP = 400         # Activ space between the islands of a row
+
+# Folding stack as in circuit/folded_cascode.spice: w and l (um) and ng of each matched pair of
+# devices, and w and l of each pair of degeneration resistors, or None where there are none.
+FOLDING = {
+    "sink": (28, 1, 14), "casn": (16, 0.5, 8), "cmo": (32, 0.5, 8), "casp": (16, 0.5, 4),
+    "rsink": (7, 29), "rcmo": (4, 29),
+}
 
 
 def fc_x(side, u):
@@ -713,15 +722,8 @@ def fc_mos(c, kind, side, u, y, w, l, ng=1):
 
 
 def fc_pin(c, x, y, net, w=600):
-    """A square Metal3 port on a line end at an edge of the block."""
-    y0 = y - w if y > 0 else 0
-    pin(c, 3, db.Box(x - w // 2, y0, x + w // 2, y0 + w), net)
-
-
-def fc_res(c, name, u, w, l, y0):
-    """A poly resistor bar whose body spans u .. u+w from the centre line (u may be negative)."""
-    pcell(c, name, FC_CX + u, y0, w=f"{w}u", l=f"{l}u")
-    return FC_CX + u + w * 500
+    """A square Metal3 port from height y into the block (w > 0 up, w < 0 down)."""
+    pin(c, 3, db.Box(x - abs(w) // 2, min(y, y + w), x + abs(w) // 2, max(y, y + w)), net)
 
 
 def fc_ext(c, m, i, y):
@@ -738,215 +740,275 @@ def fc_route(c, xh, top, y, xd, yd):
     vwire(c, 2, xd, yd - 150, y + 130)
 
 
-def fc_psd(c, first, last):
+def fc_psd(c, devices):
     """One pSD region over a row of pmos devices, so that the gaps between them leave no notch."""
-    box(c, PSD, first.act.left - 180, min(first.act.bottom, last.act.bottom) - 300,
-        last.act.right + 180, max(first.act.top, last.act.top) + 300)
+    box(c, PSD, min(m.act.left for m in devices) - 180, min(m.act.bottom for m in devices) - 300,
+        max(m.act.right for m in devices) + 180, max(m.act.top for m in devices) + 300)
+
+
+def fc_fingers(name):
+    """Finger count, finger width (nm) and l of a pair; an odd count is drawn as twice as many fingers."""
+    w, l, ng = FOLDING[name]
+    count = ng * (1 + ng % 2)
+    width = round(w * 1000) // count
+    if width * count != round(w * 1000) or width % 10:
+        raise ValueError(f"{name}: {w} um in {count} fingers is off the 10 nm grid")
+    return count, width, l
+
+
+def fc_bar(c, islands, net, side="top"):
+    """Poly and Metal1 bar over the gates of net in islands of one height."""
+    return gate_bar(c, Mos([], [g for m in islands for g, n in zip(m.gates, m.nets) if n == net], islands[0].act), side)
+
+
+class Row:
+    """Islands on one Activ bottom, with the strips of each net; u runs out from the centre line."""
+
+    def __init__(self, c, kind, y, height):
+        self.c, self.kind, self.y, self.height = c, kind, y, height
+        self.islands, self.strips = [], {}
+
+    def place(self, side, u, width, l, gates, strips):
+        """An island on side -1 or 1, or centred on u for side 0, its gates and strips listed from the
+        centre outward. None marks a dummy's gate, or a strip that is wired by hand."""
+        size = len(gates) * (round(l * 1000) + 380) + 300
+        x = {-1: FC_CX - u - size, 0: FC_CX + u - size // 2, 1: FC_CX + u}[side]
+        gates, strips = (gates[::-1], strips[::-1]) if side < 0 else (gates, strips)
+        m = mos(self.c, self.kind, x, self.y, width * len(gates) / 1000, l, len(gates))
+        m.nets, m.end = gates, u + size + GAP
+        for i, net in enumerate(strips):
+            if net and any(gates[max(0, i - 1):i + 1]):
+                self.strips.setdefault(net, []).append((m, i))
+        self.islands.append(m)
+        return m
+
+    def half(self, side, u, size, islands, gate, drain, source):
+        """Islands of (p or n, fingers) from the centre outward, with a dummy on the source at each end.
+        Strips alternate from a drain at each island's inner end, or a source beside a dummy."""
+        placed = []
+        for k, (device, n) in enumerate(islands):
+            inner, outer = k == 0, k == len(islands) - 1
+            d, s = drain[device], source[device]
+            strips = [s] * inner + [(d, s)[(i + inner) % 2] for i in range(n + 1)] + [s] * outer
+            placed.append(self.place(side, u, size[1], size[2], [None] * inner + [gate] * n + [None] * outer, strips))
+            u = placed[-1].end
+        return placed
+
+    def dummies(self):
+        """Ties each dummy's gate below the row to its two strips."""
+        for m in self.islands:
+            for k in (k for k, net in enumerate(m.nets) if net is None):
+                bar = gate_bar(self.c, Mos([], [m.gates[k]], m.act), "bottom")
+                for i in (k, k + 1):
+                    fc_ext(self.c, m, i, bar.bottom)
+                box(self.c, METAL[1], m.strips[k].left, bar.bottom, m.strips[k + 1].right, bar.top)
+
+    def straps(self, first=(), reach=None):
+        """A Metal2 strap over the strips of each net, on 0.5 um tracks up from the row's bottom in
+        the order the nets appear from the left (names in first go first). The p and n nets of a
+        name share a track where they are apart; reach carries a strap on to an x."""
+        reach, spans, names, tracks, ys = reach or {}, {}, {}, [], {}
+        for net, found in self.strips.items():
+            xs = [m.x(i) for m, i in found] + ([reach[net]] if net in reach else [])
+            mid = (min(xs) + max(xs)) // 2
+            spans[net] = (min(min(xs) - 150, mid - 280), max(max(xs) + 150, mid + 280))
+        for net in sorted(spans, key=lambda n: spans[n][0]):
+            names.setdefault(net[:-2] if net[-2:] in ("_p", "_n") else net, []).append(net)
+        for name in sorted(names, key=lambda n: n not in first):
+            nets = names[name]
+            apart = all(spans[a][1] + 210 <= spans[b][0] for a, b in zip(nets, nets[1:]))
+            tracks += [nets] if apart else [[net] for net in nets]
+        if 500 * len(tracks) > self.height:
+            raise ValueError(f"{len(tracks)} straps do not fit a row {self.height} nm high")
+        for k, nets in enumerate(tracks):
+            for net in nets:
+                ys[net] = self.y + 250 + 500 * k
+                for m, i in self.strips[net]:
+                    strip_via(self.c, m, i, ys[net])
+                hwire(self.c, 2, *spans[net], ys[net])
+        return ys
 
 
 def draw_folded_cascode():
     c = LY.create_cell("folded_cascode")
     X = fc_x
 
-    # ROW P: TOP SOURCES AND PMOS CASCODES
-    yp = 1600
-    casp, cmo = {}, {}
+    # RESISTOR ROW
+    # The tail resistor sits on the centre line and each side's bars follow it outward, 1.2 um apart,
+    # up to a plain poly bar. The matched bars hang from the row's top edge, so that a change of
+    # their length moves only their bottom heads.
+    y0, y_top = 16600, 45600
+    bias = {-1: [("rbpc", "rhigh", 0.5, 27), ("rbcp", "rppd", 0.5, 29), ("rrefp", "rppd", 0.5, 29)],
+            1: [("rcmd", "rppd", 1, 29), ("rbnc", "rhigh", 0.5, 27), ("rbcn", "rppd", 0.5, 29),
+                ("rrefn", "rppd", 0.5, 29)]}
+    heads, gaps = {"rtail": (FC_CX, y0 - 280, y0 + 29280)}, {}       # centre x, bottom and top head
+    pcell(c, "rppd", X(-1, 3000), y0, w="6u", l="29u")
     for s in (-1, 1):
-        casp[s] = fc_mos(c, "pmos", s, 13000, yp, 16, 0.5, 4)
-        cmo[s] = fc_mos(c, "pmos", s, 5000, yp, 32, 0.5, 8)
-    xcmd = fc_mos(c, "pmos", 1, 1500, yp, 8, 0.5, 2)
-    rst_hp = fc_mos(c, "pmos", 0, 0, 2600, 2, 0.13)
-    park_cmd = fc_mos(c, "pmos", -1, 1500, yp, 1, 0.13)
-    box(c, NWELL, X(-1, 19000), 0, X(1, 19000), 6400)
-    for s in (-1, 1):
-        fc_psd(c, *sorted((casp[s], cmo[s]), key=lambda m: m.act.left))
-    tap(c, X(-1, 18500), 300, X(1, 18500), 700, well=True)
-    box(c, METAL[1], X(-1, 45000), 320, X(-1, 18400), 680)            # well tie to the vdd trunk
-    via(c, X(-1, 45000), 500, 1, 3)
+        u, gaps[s] = 3000, []
+        pairs = [(f"{k}_{'pn'[s > 0]}", "rppd", *FOLDING[k]) for k in ("rcmo", "rsink") if FOLDING[k]]
+        for name, kind, w, l in pairs + bias[s]:
+            width, bottom = round(w * 1000), y_top - round(l * 1000) if (name, kind, w, l) in pairs else y0
+            pcell(c, kind, X(s, u + 1200) - width * (s < 0), bottom, w=f"{w}u", l=f"{l}u")
+            heads[name] = (X(s, u + 1200 + width // 2), bottom - 280, bottom + round(l * 1000) + 280)
+            gaps[s].append(u + 600)
+            u += 1200 + width
+        if u + 1700 > 25400:
+            raise ValueError(f"the resistor row runs {u + 1700 - 25400} nm into the bias devices")
+        box(c, GATPOLY, X(s, u + 1200) - 500 * (s < 0), y0, X(s, u + 1200) + 500 * (s > 0), y0 + 29000)
+    yb_head, yt_head = y0 - 280, y0 + 29280
+    fold_x = {s: X(s, gaps[s][max(len(pairs) - 1, 0)]) for s in (-1, 1)}
+    cmc_x = X(1, gaps[1][len(pairs) + (not pairs)])
+
+    # ROWS
+    # Top to bottom: folding sinks, common-mode stack, nmos cascodes, then pmos cascodes and top
+    # sources in the well.
+    sink, casn, cmo, casp = (fc_fingers(k) for k in ("sink", "casn", "cmo", "casp"))
+    t1 = min(h[1] for h in heads.values()) - 1820                     # substrate ties
+    rs = Row(c, "nmos", t1 - 1100 - sink[1], sink[1])
+    rc = Row(c, "nmos", rs.y - 3300, 2000)
+    ra = Row(c, "nmos", rc.y - 900 - casn[1], casn[1])
+    t2 = ra.y - 1250
+    height = max(cmo[1], casp[1], 4000)
+    rp = Row(c, "pmos", t2 - 1400 - height, height)
+    t3, bottom = rp.y - 1500, rp.y - 1800                             # well tie, block edge
+    nets = {name: {h: f"{name}_{h}" for h in "pn"} for name in ("fold", "top", "high", "low", "ssink", "scmo")}
+    for name, key, rail in (("ssink", "rsink", "vss"), ("scmo", "rcmo", "vdd")):
+        nets[name] = nets[name] if FOLDING[key] else {h: rail for h in "pn"}
+
+    # CENTRE LINE
+    # xcmd sits between the top-source halves, with the high-node reset and the cmd park at equal
+    # distances either side, and the common-mode stack is centred on xcm.
+    xcmd = rp.place(0, 0, 4000, 0.5, ["cmd", "cmd"], ["scmd", None, "scmd"])
+    rst_hp = rp.place(0, -1835, 2000, 0.13, ["rst_c"], ["high_p", "high_n"])
+    park_cmd = rp.place(0, 1835, 1000, 0.13, ["pd_c"], [None, "vdd"])
+    rst_hn = ra.place(0, -605, 1000, 0.13, ["rst_t"], ["high_p", "high_n"])
+    rst_l = ra.place(0, 605, 2000, 0.13, ["rst_t"], ["low_p", "low_n"])
+    cmpd = rc.place(0, -2590, 2000, 0.13, ["pd_c", "pd_c"], ["vss", "scm", "vss"])
+    cm = rc.place(0, 0, 2000, 1, ["cmc", "cmc"], ["scm", "scas", "scm"])
+    cas = rc.place(0, 2960, 2000, 0.5, ["vcas", "vcas"], ["cmd", "scas", "cmd"])
+
+    # MATCHED HALVES
+    # The sinks and the top sources alternate by island out from the centre line, one half the
+    # mirror image of the other, so each pair shares one centroid. A cascode is one device a side.
+    bars, high_x = {}, {}
+
+    def half(s):
+        side = "pn"[s > 0]
+        group = rp.half(s, 2240 + GAP, cmo, alternate(cmo[0]), "cmd", nets["top"], nets["scmo"])
+        bars["cmd", s] = fc_bar(c, group, "cmd")
+        bars["vbpc", s] = fc_bar(c, rp.half(s, group[-1].end, casp, [(side, casp[0])], "vbpc", nets["high"], nets["top"]), "vbpc")
+        high_x[s] = X(s, rp.islands[-1].end + 100)
+        park = ra.place(s, 1010 + GAP, 1000, 0.13, ["pd_t"], [f"low_{side}", None])
+        fc_ext(c, park, max(0, s), t2 + 200)                          # vss
+        bars["pd_t", s] = fc_bar(c, [park], "pd_t")
+        bars["vbnc", s] = fc_bar(c, ra.half(s, park.end, casn, [(side, casn[0])], "vbnc", nets["low"], nets["fold"]), "vbnc")
+        bars["vbn", s] = fc_bar(c, rs.half(s, GAP // 2, sink, alternate(sink[0]), "vbn", nets["fold"], nets["ssink"]), "vbn")
+
+    def alternate(count):
+        return [("pn"[k % 2], 2 - (k in (0, count // 2))) for k in range(count // 2 + 1)]
 
     for s in (-1, 1):
-        strap(c, casp[s], "odd", 4100)                                # high
-        strap(c, casp[s], "even", 5100)                               # top
-        strap(c, cmo[s], "odd", 5100)
-        hwire(c, 2, casp[s].x(2 - 2 * s), cmo[s].x(4 + 3 * s), 5100)  # top joins the two straps
-        strap(c, cmo[s], "even", 2100)                                # top source
-        via(c, X(s, 6000), 2100, 2, 3)
-        hwire(c, 2, X(s, 16000), X(s, 110), 4100)                     # high to the reset switches
-        via(c, X(s, 15000), 4100, 2, 3)
-        vwire(c, 3, X(s, 15000), 0, 4100)
-        bar = gate_bar(c, casp[s])
-        via(c, casp[s].x(2), bar.center().y, 1, 4)                    # vbpc
-        bar = gate_bar(c, cmo[s])
-        via(c, X(s, 8000), bar.center().y, 1, 2)                      # cmd
-        vwire(c, 3, X(s, 6000), 2100, 16320)                          # top source up to its resistor
+        half(s)
+    for row in (rp, ra, rs):
+        row.dummies()
 
-    # reset switch of the high nodes, pmos half
-    strip_via(c, rst_hp, 0, 4100)
-    strip_via(c, rst_hp, 1, 4100)
-    bar = gate_bar(c, rst_hp, "bottom")
-    via(c, FC_CX, bar.center().y, 1, 4)
-    hwire(c, 4, X(-1, 43400), FC_CX, bar.center().y)                  # rst_c
-
-    # mirror diode and its sleep park
-    bar = gate_bar(c, xcmd)
-    box(c, METAL[1], xcmd.strips[1].left, xcmd.act.top, xcmd.strips[1].right, bar.top)
-    via(c, xcmd.x(1), bar.center().y, 1, 2)
-    strap(c, xcmd, "even", 2100)
-    via(c, xcmd.x(2), 2100, 2, 4)
-    hwire(c, 4, xcmd.x(2), X(1, 18100), 2100)                         # scmd
-    via(c, X(1, 18100), 2100, 3, 4)
-    vwire(c, 3, X(1, 18100), 2100, 16320)
-    hwire(c, 2, X(-1, 13630) - 190, X(1, 12000), 5940)                # cmd track
-    bar = gate_bar(c, park_cmd, "bottom")
-    via(c, park_cmd.x(0) + 255, bar.center().y, 1, 4)
-    hwire(c, 4, X(-1, 40700), park_cmd.x(0) + 255, bar.center().y)    # pd_c
-    fc_ext(c, park_cmd, 1, 5940)
-    strip_via(c, park_cmd, 1, 5940)
-    tap(c, X(-1, 3300), yp, X(-1, 2700), yp + 1000, well=True)
-    box(c, METAL[1], X(-1, 2800), 1950, park_cmd.x(0), 2250)
-    box(c, METAL[1], X(-1, 3100), 600, X(-1, 2900), yp + 100)
-    hwire(c, 4, X(-1, 26000), X(1, 14910), 5940)                      # vbpc
-    via(c, X(-1, 26000), 5940, 3, 4)
-
-    # SUBSTRATE TIES OF THE NMOS ROWS
-    for y in (7000, 14500):
-        tap(c, X(-1, 25000), y, X(1, 45000), y + 400)
+    # WELL AND TIES
+    edge = {row: (min(m.act.left for m in row.islands), max(m.act.right for m in row.islands)) for row in (rp, ra, rs)}
+    box(c, NWELL, edge[rp][0] - 1000, bottom, edge[rp][1] + 1000, t2 - 600)
+    fc_psd(c, rp.islands)
+    tap(c, edge[rp][0] - 500, t3, edge[rp][1] + 500, t3 + 400, well=True)
+    box(c, METAL[1], X(-1, 45000), t3 + 20, edge[rp][0], t3 + 380)
+    via(c, X(-1, 45000), t3 + 200, 1, 3)
+    for y, row in ((t1, rs), (t2, ra)):
+        tap(c, edge[row][0] - 500, y, X(1, 45000), y + 400)
         via(c, X(1, 45000), y + 200, 1, 3)
 
-    # ROW A: NMOS CASCODES, RESET AND PARKING OF THE LOW NODES, COMMON-MODE STACK
-    ya = 7900
+    # STRAPS AND RISERS
+    def sided(name, xs):
+        return {f"{name}_{'pn'[s > 0]}": xs[s] for s in (-1, 1)}
+
+    low_x, cmd_x = {s: X(s, 10000) for s in (-1, 1)}, cas.x(2)
+    yp = rp.straps(reach={"vdd": X(-1, 45000), "scmd": heads["rcmd"][0], **sided("high", high_x)})
+    ya = ra.straps(first=("low",), reach={**sided("high", high_x), **sided("low", low_x)})
+    yc = rc.straps(reach={"vss": X(1, 45000)})
+    ys = rs.straps(reach={"vss": X(1, 45000), **sided("fold", fold_x)})
+    risers = [(X(-1, 45000), yp, "vdd", None), (X(1, 45000), yc, "vss", None), (X(1, 45000), ys, "vss", None),
+              (cmd_x, yc, "cmd", None)]
     for s in (-1, 1):
-        m = fc_mos(c, "nmos", s, 4500, ya, 16, 0.5, 8)
-        strap(c, m, "odd", 8400)                                      # low
-        hwire(c, 2, X(s, 5600), X(s, 110), 8400)
-        via(c, X(s, 10000), 8400, 2, 3)
-        vwire(c, 3, X(s, 10000), 0, 8400)
-        strap(c, m, "even", 9400)                                     # fold
-        via(c, X(s, 8800), 9400, 2, 3)
-        bar = gate_bar(c, m)
-        via(c, X(s, 7500), bar.center().y, 1, 4)                      # vbnc
-        park = fc_mos(c, "nmos", s, 1400, ya, 1, 0.13)
-        inner, outer = (1, 0) if s < 0 else (0, 1)
-        strip_via(c, park, inner, 8400)
-        fc_ext(c, park, outer, 7200)
-        bar = gate_bar(c, park)
-        via(c, park.x(0) + 255, bar.center().y, 1, 4)                 # pd_t
-    hwire(c, 4, X(-1, 7500), X(1, 27000), 10240)                      # vbnc
-    hwire(c, 4, X(-1, 41600), X(1, 1655), 9240)                       # pd_t
-    via(c, X(-1, 41600), 9240, 3, 4)
-    rst_l = fc_mos(c, "nmos", 0, 0, ya, 2, 0.13)
-    strip_via(c, rst_l, 0, 8400)
-    strip_via(c, rst_l, 1, 8400)
-    bar = gate_bar(c, rst_l)
-    via(c, FC_CX, bar.center().y, 1, 3)
-    vwire(c, 3, FC_CX, bar.center().y, 12340)
+        side = "pn"[s > 0]
+        risers += [(high_x[s], yp, f"high_{side}", None), (high_x[s], ya, f"high_{side}", bottom),
+                   (low_x[s], ya, f"low_{side}", bottom), (fold_x[s], ys, f"fold_{side}", None),
+                   (fold_x[s], ya, f"fold_{side}", None)]
+    for name, row, net in (("rcmo_p", yp, "scmo_p"), ("rcmo_n", yp, "scmo_n"), ("rcmd", yp, "scmd"),
+                           ("rsink_p", ys, "ssink_p"), ("rsink_n", ys, "ssink_n")):
+        if name in heads:
+            risers.append((heads[name][0], row, net, heads[name][1]))
+            via(c, heads[name][0], heads[name][1], 1, 3)
+    for x, row, net, to in risers:
+        if net in row:
+            via(c, x, row[net], 2, 3, track=True)
+            vwire(c, 3, x, row[net], row[net] if to is None else to)
 
-    # reset switch of the high nodes, nmos half
-    rst_hn = fc_mos(c, "nmos", 0, 0, 11000, 1, 0.13)
-    bar = gate_bar(c, rst_hn)
-    via(c, FC_CX, bar.center().y, 1, 4)
-    hwire(c, 4, X(-1, 42500), FC_CX, bar.center().y)                  # rst_t
-    via(c, X(-1, 42500), bar.center().y, 3, 4)
-    for s, i in ((-1, 0), (1, 1)):
-        strip_via(c, rst_hn, i, 11500)
-        hwire(c, 2, X(s, 1030), rst_hn.x(i) - s * 145, 11500)
-        via(c, X(s, 900), 11500, 2, 3)
-        via(c, X(s, 900), 4100, 2, 3)
-        vwire(c, 3, X(s, 900), 4100, 11500)
+    # GATES
+    # Each gate net leaves on Metal4 from via stacks on its bars to its Metal3 line.
+    low = {}
 
-    # common-mode control stack, on the p side
-    cas = fc_mos(c, "nmos", -1, 12600, ya, 4, 0.5, 2)
-    cm = fc_mos(c, "nmos", -1, 15260, ya, 4, 1, 2)
-    cmpd = fc_mos(c, "nmos", -1, 18920, ya, 4, 0.13, 2)
-    via(c, cas.x(1), 8400, 1, 3)                                      # cmd
-    vwire(c, 3, cas.x(1), 5940, 8400)
-    via(c, cas.x(1), 5940, 2, 3)
-    strap(c, cas, "even", 9400)                                       # scas
-    strip_via(c, cm, 1, 9400)
-    hwire(c, 2, cm.x(1) - 150, cas.x(2), 9400)
-    strap(c, cm, "even", 8400)                                        # scm
-    strip_via(c, cmpd, 1, 8400)
-    hwire(c, 2, cmpd.x(1) - 150, cm.x(2), 8400)
-    fc_ext(c, cmpd, 0, 7200)
-    fc_ext(c, cmpd, 2, 7200)
-    bar = gate_bar(c, cas)
-    via(c, cas.x(1), bar.center().y, 1, 3)                            # vcas
-    vwire(c, 3, cas.x(1), bar.center().y, 11000)
-    via(c, cas.x(1), 11000, 3, 4)
-    hwire(c, 4, cas.x(1), X(-1, 3000), 11000)
-    via(c, X(-1, 3000), 11000, 3, 4)
-    vwire(c, 3, X(-1, 3000), 0, 11000)
-    bar = gate_bar(c, cm)
-    via(c, cm.x(1), bar.center().y, 1, 3)                             # cmc
-    vwire(c, 3, cm.x(1), bar.center().y, FC_TOP)
-    bar = gate_bar(c, cmpd)
-    via(c, cmpd.x(1), bar.center().y, 1, 4)                           # pd_c
-    hwire(c, 4, X(-1, 40700), cmpd.x(1), bar.center().y)
-    via(c, X(-1, 40700), bar.center().y, 3, 4)
+    def bus(net, bars, x, drop=0, inner=None):
+        if inner is not None:
+            ends = [sorted((b.left + 250, b.right - 250), key=lambda e: abs(e - FC_CX))[not inner] for b in bars]
+        else:
+            ends = [b.center().x for b in bars]
+        y = bars[0].center().y - drop
+        for end in ends:
+            via(c, end, y + drop, 1, 4)
+            vwire(c, 4, end, y - 130, y + drop + 130, 380)
+        hwire(c, 4, min(ends + [x]) - 190, max(ends + [x]) + 190, y)
+        via(c, x, y, 3, 4)
+        low[net] = min(low.get(net, y), y)
 
-    # ROW B: FOLDING SINKS
-    yb = 11400
-    for s in (-1, 1):
-        m = fc_mos(c, "nmos", s, 4500, yb, 28, 1, 14)
-        strap(c, m, "odd", 11900)                                     # fold
-        via(c, X(s, 8800), 11900, 2, 3)
-        strap(c, m, "even", 12900)                                    # sink source
-        via(c, X(s, 13000), 12900, 2, 3)
-        vwire(c, 3, X(s, 13000), 12900, 16320)
-        bar = gate_bar(c, m)
-        via(c, X(s, 10500), bar.center().y, 1, 4)                     # vbn
-    hwire(c, 4, X(-1, 10500), X(1, 26000), 13740)
-    via(c, X(1, 26000), 13740, 3, 4)
+    left, right = bars["cmd", -1], bars["cmd", 1]
+    line = box(c, METAL[1], left.left, left.bottom, right.right, left.top)                # cmd
+    bar = fc_bar(c, [xcmd], "cmd")
+    box(c, METAL[1], bar.left, min(bar.bottom, line.bottom), bar.right, max(bar.top, line.top))
+    fc_ext(c, xcmd, 1, bar.top)
+    fc_ext(c, park_cmd, 0, line.top)
+    via(c, cmd_x, line.center().y, 1, 3)
+    vwire(c, 3, cmd_x, line.center().y, yc["cmd"])
+    bus("vbpc", [bars["vbpc", s] for s in (-1, 1)], X(-1, 26000), inner=True)
+    bus("vbnc", [bars["vbnc", s] for s in (-1, 1)], X(1, 27000), inner=False)
+    bus("vbn", [bars["vbn", s] for s in (-1, 1)], X(1, 26000), inner=True)
+    bus("pd_t", [bars["pd_t", s] for s in (-1, 1)], X(-1, 41600))
+    bus("rst_c", [fc_bar(c, [rst_hp], "rst_c", "bottom")], X(-1, 43400))
+    bus("rst_t", [fc_bar(c, [rst_hn, rst_l], "rst_t", "bottom")], X(-1, 42500))
+    bus("pd_c", [fc_bar(c, [park_cmd], "pd_c", "bottom")], X(-1, 40700), 700)
+    bus("pd_c", [fc_bar(c, [cmpd], "pd_c")], X(-1, 40700))
+    bus("cmc", [fc_bar(c, [cm], "cmc")], cmc_x)
+    vwire(c, 3, cmc_x, low["cmc"], FC_TOP)
+    bar = fc_bar(c, [cas], "vcas")
+    vcas_x = bar.center().x
+    via(c, vcas_x, bar.center().y, 1, 3)
+    vwire(c, 3, vcas_x, bottom, bar.center().y)
 
-    # RESISTOR ROW
-    # Matched pairs sit symmetric about the tail resistor; plain poly bars close the row at each end.
-    y0 = 16600
-    res = {
-        "rtail": ("rppd", -3000, 6, 29), "rcmo_p": ("rppd", -8200, 4, 29), "rcmo_n": ("rppd", 4200, 4, 29),
-        "rsink_p": ("rppd", -16400, 7, 29), "rsink_n": ("rppd", 9400, 7, 29),
-        "rbpc": ("rhigh", -18100, 0.5, 27), "rbcp": ("rppd", -19800, 0.5, 29), "rrefp": ("rppd", -21500, 0.5, 29),
-        "rcmd": ("rppd", 17600, 1, 29), "rbnc": ("rhigh", 19800, 0.5, 27), "rbcn": ("rppd", 21500, 0.5, 29),
-        "rrefn": ("rppd", 23200, 0.5, 29),
-    }
-    xr = {k: fc_res(c, *v, y0=y0) for k, v in res.items()}
-    for u in (-23200, 24900):
-        box(c, GATPOLY, FC_CX + u, y0, FC_CX + u + 500, y0 + 29000)
-    yb_head, yt_head, yt_high = y0 - 280, y0 + 29280, y0 + 27280
-
-    # bottom heads
-    for s in (-1, 1):
-        via(c, X(s, 6000), yb_head, 1, 3)                             # top sources
-        via(c, X(s, 13000), yb_head, 1, 3)                            # sink sources
-    via(c, X(1, 18100), yb_head, 1, 3)                                # scmd
-    for k in ("rtail", "rbpc", "rbcp", "rrefp"):
-        via(c, xr[k] - (1500 if k == "rtail" else 0), yb_head, 1, 4)
-    hwire(c, 4, X(-1, 45000), xr["rtail"] - 1500, yb_head)            # vdd
-    via(c, X(-1, 45000), yb_head, 3, 4)
-    for k in ("rbnc", "rbcn", "rrefn"):
-        via(c, xr[k], yb_head, 1, 4)
-    hwire(c, 4, xr["rbnc"], X(1, 45000), yb_head)                     # vss
-    via(c, X(1, 45000), yb_head, 3, 4)
-
-    # top heads
-    for x in (X(-1, 6200), X(1, 6200), X(1, 18100)):
-        via(c, x, yt_head, 1, 3)
-        vwire(c, 3, x, yt_head, 46600)
-        via(c, x, 46600, 3, 4)
-    hwire(c, 4, X(-1, 45000), X(1, 18100), 46600)                     # vdd
-    via(c, X(-1, 45000), 46600, 3, 4)
-    for s in (-1, 1):
-        via(c, X(s, 12900), yt_head, 1, 3)
-        vwire(c, 3, X(s, 12900), yt_head, 47400)
-        via(c, X(s, 12900), 47400, 3, 4)
-    hwire(c, 4, X(-1, 12900), X(1, 45000), 47400)                     # vss
-    via(c, X(1, 45000), 47400, 3, 4)
+    # RESISTOR HEADS
+    # The tail and bias resistors meet the supplies at their bottom heads, the matched ones at the top.
+    for k in ("rtail", "rbpc", "rbcp", "rrefp", "rbnc", "rbcn", "rrefn"):
+        via(c, heads[k][0] - 1500 * (k == "rtail"), yb_head, 1, 4)
+    hwire(c, 4, X(-1, 45000), heads["rtail"][0] - 1500, yb_head)      # vdd
+    hwire(c, 4, heads["rbnc"][0], X(1, 45000), yb_head)               # vss
+    for s, y, names in ((-1, 46600, ("rcmo_p", "rcmo_n", "rcmd")), (1, 47400, ("rsink_p", "rsink_n"))):
+        via(c, X(s, 45000), yb_head, 3, 4)
+        xs = [heads[k][0] for k in names if k in heads]
+        for x in xs:
+            via(c, x, yt_head, 1, 3)
+            vwire(c, 3, x, yt_head, y)
+            via(c, x, y, 3, 4)
+        if xs:
+            via(c, X(s, 45000), y, 3, 4)
+            hwire(c, 4, min(xs + [X(s, 45000)]), max(xs + [X(s, 45000)]), y)
 
     # bias resistor heads to their devices, nested so that the Metal2 routes never cross
-    routes = {}
-    for s, names in ((-1, ("rbpc", "rbcp", "rrefp")), (1, ("rbnc", "rbcn", "rrefn"))):
-        for k, y in zip(names, (43000, 43600, 44200)):
-            top = yt_high if k in ("rbpc", "rbnc") else yt_head
-            routes[k] = (xr[k], top, y)
+    routes = {k: (heads[k][0], heads[k][2], y) for names in (("rbpc", "rbcp", "rrefp"), ("rbnc", "rbcn", "rrefn"))
+              for k, y in zip(names, (43000, 43600, 44200))}
 
     # LEFT BIAS: PMOS REFERENCE AND CASCODE GATE SOURCES
     s = -1
@@ -990,7 +1052,7 @@ def draw_folded_cascode():
     fc_ext(c, bpc, 0, bar.bottom)
     box(c, METAL[1], bpc.strips[0].left, bar.bottom, X(s, 26000) - 155, bar.top)
     via(c, X(s, 26000), bar.center().y, 1, 3)                         # vbpc
-    vwire(c, 3, X(s, 26000), 5940, bar.center().y)
+    vwire(c, 3, X(s, 26000), low["vbpc"], bar.center().y)
     via(c, X(s, 26000), 38500, 3, 4)
     hwire(c, 4, X(s, 26000), X(1, 32020), 38500)
     strip_via(c, park_bpc, 1, 37250)
@@ -1025,8 +1087,8 @@ def draw_folded_cascode():
     fc_ext(c, bnc, 1, bar.bottom)
     box(c, METAL[1], X(s, 27000) - 155, bar.bottom, bnc.strips[1].right, bar.top)
     via(c, X(s, 27000), bar.center().y, 1, 3)
-    vwire(c, 3, X(s, 27000), 10240, bar.center().y)
-    for y in (10240, 36660, 39200):
+    vwire(c, 3, X(s, 27000), low["vbnc"], bar.center().y)
+    for y in (low["vbnc"], 36660, 39200):
         via(c, X(s, 27000), y, 3, 4)
     vwire(c, 3, X(s, 27000), 39200, 39660, 380)
     box(c, METAL[1], bcn.strips[1].left, bcn_pd.act.top, bcn.strips[1].right, bcn.act.bottom)
@@ -1045,7 +1107,7 @@ def draw_folded_cascode():
     hwire(c, 4, X(s, 27000), park_bnc.x(0), 36660)
     hwire(c, 4, X(s, 26000), park_bn.x(0), 42340)                     # vbn
     via(c, X(s, 26000), 42340, 3, 4)
-    vwire(c, 3, X(s, 26000), 13740, FC_TOP)
+    vwire(c, 3, X(s, 26000), low["vbn"], FC_TOP)
 
     # parks of vbn and vbnc
     via(c, park_bnc.x(0), 36660, 1, 4)
@@ -1068,7 +1130,7 @@ def draw_folded_cascode():
     half = {sd: fc_mos(c, "pmos", sd, 1845, yt, 24, 1, 6) for sd in (-1, 1)}
     tpd = fc_mos(c, "pmos", 0, 0, yt, 12, 0.35, 3)
     box(c, NWELL, X(-1, 11700), 48600, X(1, 11700), 53400)
-    fc_psd(c, half[-1], half[1])
+    fc_psd(c, [half[-1], half[1]])
     for sd in (-1, 1):
         tap(c, X(sd, 10900), yt, X(sd, 11300), yt + 4000, well=True)
         via(c, X(sd, 11100), 49300, 1, 3)
@@ -1098,40 +1160,35 @@ def draw_folded_cascode():
     via(c, X(-1, 41600), bar.center().y, 3, 4)
 
     # INPUT PAIR
-    # Fingers A B B A share the tail between them; the dummies are separate devices tied to the tail.
+    # D A B B A D on one Activ at one gate pitch, so every input finger has the same diffusion and
+    # a gate on each side. The dummies have gate, source and drain on fold_p, in the tail's well.
     yi = 55700
-    pair = fc_mos(c, "pmos", 0, 0, yi, 12, 0.3, 4)
-    dummies = [fc_mos(c, "pmos", sd, 1910, yi, 3, 0.3) for sd in (-1, 1)]
+    row = Row(c, "pmos", yi, 3000)
+    pair = row.place(0, 0, 3000, 0.3, [None, "inp", "inn", "inn", "inp", None],
+                     ["fold_p", "fold_p", "tail", "fold_n", "tail", "fold_p", "fold_p"])
+    row.dummies()
     box(c, NWELL, X(-1, 4200), 55300, X(1, 4200), 59100)
-    fc_psd(c, dummies[0], dummies[1])
     for sd in (-1, 1):
         tap(c, X(sd, 3800), yi, X(sd, 3400), yi + 3000, well=True)
         box(c, VIA[1], X(sd, 3600) - 95, 56105, X(sd, 3600) + 95, 56295)
-    for d in dummies:
-        for i in (0, 1):
-            strip_via(c, d, i, 56200)
-        bar = gate_bar(c, d, "bottom")
-        for i in (0, 1):
-            fc_ext(c, d, i, bar.bottom)
-        box(c, METAL[1], d.strips[0].left, bar.bottom, d.strips[1].right, bar.top)
     hwire(c, 2, X(-1, 3750), X(1, 3750), 56200)                       # tail
-    strip_via(c, pair, 1, 56200)
-    strip_via(c, pair, 3, 56200)
-    strip_via(c, pair, 2, 57200)                                      # fold_n
-    hwire(c, 2, pair.x(2) - 150, X(1, 8800) + 190, 57200)
-    strip_via(c, pair, 0, 58200)                                      # fold_p
-    strip_via(c, pair, 4, 58200)
-    hwire(c, 2, X(-1, 8800) - 190, pair.x(4) + 150, 58200)
+    strip_via(c, pair, 2, 56200)
+    strip_via(c, pair, 4, 56200)
+    strip_via(c, pair, 3, 57200)                                      # fold_n
+    hwire(c, 2, pair.x(3) - 150, fold_x[1] + 190, 57200)
+    strip_via(c, pair, 1, 58200)                                      # fold_p
+    strip_via(c, pair, 5, 58200)
+    hwire(c, 2, fold_x[-1] - 190, pair.x(5) + 150, 58200)
     for sd, y in ((-1, 58200), (1, 57200)):
-        via(c, X(sd, 8800), y, 2, 3)
-        vwire(c, 3, X(sd, 8800), 9400, y)
+        via(c, fold_x[sd], y, 2, 3)
+        vwire(c, 3, fold_x[sd], ya[f"fold_{'pn'[sd > 0]}"], y)
 
     # gate contacts above the pair: A fingers to inp on Metal2, B fingers to inn on Metal1
     yg = 59060
-    for g in pair.gates:
+    for g in pair.gates[1:5]:
         box(c, GATPOLY, g.left, pair.act.top, g.right, 59300)
         box(c, CONT, g.center().x - 80, yg - 80, g.center().x + 80, yg + 80)
-    a0, b0, b1, a1 = (g.center().x for g in pair.gates)
+    a0, b0, b1, a1 = (g.center().x for g in pair.gates[1:5])
     for xa in (a0, a1):
         box(c, METAL[1], xa - 150, yg - 155, xa + 150, yg + 155)
         box(c, VIA[1], xa - 95, yg - 95, xa + 95, yg + 95)
@@ -1145,26 +1202,23 @@ def draw_folded_cascode():
     vwire(c, 3, a1, 59670, FC_TOP)                                    # inn
 
     # SUPPLY TRUNKS AND CONTROL LINES
-    box(c, METAL[3], X(-1, 46000), 0, X(-1, 44000), FC_TOP)           # vdd
-    box(c, METAL[3], X(1, 44000), 0, X(1, 46000), 48000)              # vss
-    vwire(c, 3, X(-1, 43400), 2260, FC_TOP)                           # rst_c
-    via(c, X(-1, 43400), 2260, 3, 4)
-    vwire(c, 3, X(-1, 42500), 12340, FC_TOP)                          # rst_t
-    vwire(c, 3, X(-1, 41600), 9240, FC_TOP)                           # pd_t
-    vwire(c, 3, X(-1, 40700), 1260, FC_TOP)                           # pd_c
-    via(c, X(-1, 40700), 1260, 3, 4)
+    box(c, METAL[3], X(-1, 46000), bottom, X(-1, 44000), FC_TOP)      # vdd
+    box(c, METAL[3], X(1, 44000), bottom, X(1, 46000), 48000)         # vss
+    for net, u in (("rst_c", 43400), ("rst_t", 42500), ("pd_t", 41600), ("pd_c", 40700)):
+        vwire(c, 3, X(-1, u), low[net], FC_TOP)
 
     # PORTS
-    for net, u in (("high_p", -15000), ("low_p", -10000), ("vcas", -3000), ("low_n", 10000), ("high_n", 15000)):
-        fc_pin(c, FC_CX + u, 0, net)
+    for net, x in (("high_p", high_x[-1]), ("low_p", low_x[-1]), ("vcas", vcas_x), ("low_n", low_x[1]),
+                   ("high_n", high_x[1])):
+        fc_pin(c, x, bottom, net)
     for net, x in (("rst_c", X(-1, 43400)), ("rst_t", X(-1, 42500)), ("pd_t", X(-1, 41600)),
-                   ("pd_c", X(-1, 40700)), ("cmc", cm.x(1)), ("vbp", X(-1, 12000)), ("inp", a0),
+                   ("pd_c", X(-1, 40700)), ("cmc", cmc_x), ("vbp", X(-1, 12000)), ("inp", a0),
                    ("inn", a1), ("vbn", X(1, 26000))):
-        fc_pin(c, x, FC_TOP, net)
+        fc_pin(c, x, FC_TOP, net, -600)
     pin(c, 3, db.Box(X(-1, 46000), FC_TOP - 2000, X(-1, 44000), FC_TOP), "vdd")
-    pin(c, 3, db.Box(X(1, 44000), 0, X(1, 46000), 2000), "vss")
+    pin(c, 3, db.Box(X(1, 44000), bottom, X(1, 46000), bottom + 2000), "vss")
+    c.transform(db.Trans(0, -bottom))
     return c
-
 
 
 # AMPLIFIER CORE

@@ -554,8 +554,8 @@ def draw_miller_trim():
             box(c, METAL[5], ux(j) - 500, edge, ux(j) + 500, y + sign * 310)
             box(c, METAL[6], ux(j) - 820, edge - sign * 1080, ux(j) + 820, y + sign * 820)
             via(c, ux(j), y, 5, 6)
-    for j, gaps in ((-1, (1, 3)), (4, (0, 2, 4))):
-        for k in gaps:
+    for j in (-1, 4):                             # in the gaps whose channels come from the far spine
+        for k in range(j < 0, 5, 2):
             box(c, METAL[6], ux(j) - 820, uy(k) + 3000, ux(j) + 820, uy(k - 1) - 3000)
             via(c, ux(j), gap(k), 5, 6)
 
@@ -579,12 +579,11 @@ def draw_miller_trim():
     # Metal2 tracks between them, so the two rows are offset to keep strips apart.
     y_ntap, y_p, y_n, y_ptap = 77000, 80500, 88300, 93700
     top = 94500
-    track = {"vdd": 81900, "vss": 82500, "plate0_n": 83100, "plate1_n": 83700, "plate2_n": 84300,
-             "outp": 84900, "outn": 84900, "plate2_p": 85500, "plate1_p": 86100, "plate0_p": 86700,
-             "z_p": 87300, "z_n": 87300}
-    gate_n = {"trim0": 90000, "trim1": 90600, "trim2": 91200,
-              "trim0_b": 91800, "trim1_b": 92400, "trim2_b": 93000}
-    gate_p = {"trim0": 79400, "trim1": 78800, "trim2": 78200}
+    # Tracks every 0.6 um, the p plates in the mirror order of the n plates about the outputs.
+    order = ["vdd", "vss", *(f"plate{b}_n" for b in range(3)), "out{}", *(f"plate{b}_p" for b in (2, 1, 0)), "z_{}"]
+    track = {name.format(side): 81900 + 600 * k for k, name in enumerate(order) for side in "pn"}
+    gate_n = {f"trim{b}{suffix}": 90000 + 600 * (b + 3 * k) for k, suffix in enumerate(("", "_b")) for b in range(3)}
+    gate_p = {f"trim{b}": 79400 - 600 * b for b in range(3)}
 
     taps = {}                                     # (track y, net) -> x of every connection
 
@@ -747,13 +746,12 @@ def fc_psd(c, devices):
 
 
 def fc_fingers(name):
-    """Finger count, finger width (nm) and l of a pair; an odd count is drawn as twice as many fingers."""
+    """Finger count, finger width (nm) and l of a pair. A half row needs an even count, so it is the
+    even count nearest ng whose fingers fall on the 10 nm grid."""
     w, l, ng = FOLDING[name]
-    count = ng * (1 + ng % 2)
-    width = round(w * 1000) // count
-    if width * count != round(w * 1000) or width % 10:
-        raise ValueError(f"{name}: {w} um in {count} fingers is off the 10 nm grid")
-    return count, width, l
+    total = round(w * 1000)
+    count = min((n for n in range(2, 2 * ng + 1, 2) if total % (10 * n) == 0), key=lambda n: abs(n - ng))
+    return count, total // count, l
 
 
 def fc_bar(c, islands, net, side="top"):
@@ -769,8 +767,7 @@ class Row:
         self.islands, self.strips = [], {}
 
     def place(self, side, u, width, l, gates, strips):
-        """An island on side -1 or 1, or centred on u for side 0, its gates and strips listed from the
-        centre outward. None marks a dummy's gate, or a strip that is wired by hand."""
+        """An island on side -1 or 1 (centred on u for 0); None marks a dummy or a strip wired by hand."""
         size = len(gates) * (round(l * 1000) + 380) + 300
         x = {-1: FC_CX - u - size, 0: FC_CX + u - size // 2, 1: FC_CX + u}[side]
         gates, strips = (gates[::-1], strips[::-1]) if side < 0 else (gates, strips)
@@ -783,8 +780,7 @@ class Row:
         return m
 
     def half(self, side, u, size, islands, gate, drain, source):
-        """Islands of (p or n, fingers) from the centre outward, with a dummy on the source at each end.
-        Strips alternate from a drain at each island's inner end, or a source beside a dummy."""
+        """Islands of (p or n, fingers) from the centre outward, a dummy on the source at each end."""
         placed = []
         for k, (device, n) in enumerate(islands):
             inner, outer = k == 0, k == len(islands) - 1
@@ -804,9 +800,8 @@ class Row:
                 box(self.c, METAL[1], m.strips[k].left, bar.bottom, m.strips[k + 1].right, bar.top)
 
     def straps(self, first=(), reach=None):
-        """A Metal2 strap over the strips of each net, on 0.5 um tracks up from the row's bottom in
-        the order the nets appear from the left (names in first go first). The p and n nets of a
-        name share a track where they are apart; reach carries a strap on to an x."""
+        """A Metal2 strap for each net on 0.5 um tracks, in the order the nets appear from the left
+        (names in first go first), p and n sharing a track where apart; reach carries one to an x."""
         reach, spans, names, tracks, ys = reach or {}, {}, {}, [], {}
         for net, found in self.strips.items():
             xs = [m.x(i) for m, i in found] + ([reach[net]] if net in reach else [])
@@ -841,23 +836,28 @@ def draw_folded_cascode():
     bias = {-1: [("rbpc", "rhigh", 0.5, 27), ("rbcp", "rppd", 0.5, 29), ("rrefp", "rppd", 0.5, 29)],
             1: [("rcmd", "rppd", 1, 29), ("rbnc", "rhigh", 0.5, 27), ("rbcn", "rppd", 0.5, 29),
                 ("rrefn", "rppd", 0.5, 29)]}
-    heads, gaps = {"rtail": (FC_CX, y0 - 280, y0 + 29280)}, {}       # centre x, bottom and top head
+    heads = {"rtail": (FC_CX, y0 - 280, y0 + 29280)}                 # centre x, bottom and top head
     pcell(c, "rppd", X(-1, 3000), y0, w="6u", l="29u")
     for s in (-1, 1):
-        u, gaps[s] = 3000, []
+        u = 3000
         pairs = [(f"{k}_{'pn'[s > 0]}", "rppd", *FOLDING[k]) for k in ("rcmo", "rsink") if FOLDING[k]]
         for name, kind, w, l in pairs + bias[s]:
             width, bottom = round(w * 1000), y_top - round(l * 1000) if (name, kind, w, l) in pairs else y0
             pcell(c, kind, X(s, u + 1200) - width * (s < 0), bottom, w=f"{w}u", l=f"{l}u")
             heads[name] = (X(s, u + 1200 + width // 2), bottom - 280, bottom + round(l * 1000) + 280)
-            gaps[s].append(u + 600)
             u += 1200 + width
         if u + 1700 > 25400:
             raise ValueError(f"the resistor row runs {u + 1700 - 25400} nm into the bias devices")
         box(c, GATPOLY, X(s, u + 1200) - 500 * (s < 0), y0, X(s, u + 1200) + 500 * (s > 0), y0 + 29000)
     yb_head, yt_head = y0 - 280, y0 + 29280
-    fold_x = {s: X(s, gaps[s][max(len(pairs) - 1, 0)]) for s in (-1, 1)}
-    cmc_x = X(1, gaps[1][len(pairs) + (not pairs)])
+
+    def clear(u, lo, hi):
+        """The u nearest the one given whose Metal3 line passes 0.7 um clear of every resistor head."""
+        return min((v for v in range(lo, hi, 100) if all(abs(v - abs(h[0] - FC_CX)) >= 700 for h in heads.values())),
+                   key=lambda v: abs(v - u))
+
+    fold_x = {s: X(s, clear(8800, 5800, 11800)) for s in (-1, 1)}
+    cmc_x, vbp_x = X(1, clear(17000, 14000, 20000)), X(-1, clear(12000, 11900, 14000))
 
     # ROWS
     # Top to bottom: folding sinks, common-mode stack, nmos cascodes, then pmos cascodes and top
@@ -868,7 +868,7 @@ def draw_folded_cascode():
     rc = Row(c, "nmos", rs.y - 3300, 2000)
     ra = Row(c, "nmos", rc.y - 900 - casn[1], casn[1])
     t2 = ra.y - 1250
-    height = max(cmo[1], casp[1], 4000)
+    height = min(cmo[1], casp[1])
     rp = Row(c, "pmos", t2 - 1400 - height, height)
     t3, bottom = rp.y - 1500, rp.y - 1800                             # well tie, block edge
     nets = {name: {h: f"{name}_{h}" for h in "pn"} for name in ("fold", "top", "high", "low", "ssink", "scmo")}
@@ -878,9 +878,11 @@ def draw_folded_cascode():
     # CENTRE LINE
     # xcmd sits between the top-source halves, with the high-node reset and the cmd park at equal
     # distances either side, and the common-mode stack is centred on xcm.
-    xcmd = rp.place(0, 0, 4000, 0.5, ["cmd", "cmd"], ["scmd", None, "scmd"])
-    rst_hp = rp.place(0, -1835, 2000, 0.13, ["rst_c"], ["high_p", "high_n"])
-    park_cmd = rp.place(0, 1835, 1000, 0.13, ["pd_c"], [None, "vdd"])
+    count = next(n for n in range(-(-8000 // cmo[1]), 801) if 8000 % (10 * n) == 0)  # xcmd no taller than the top sources
+    xcmd = rp.place(0, 0, 8000 // count, 0.5, ["cmd"] * count, [None if i % 2 else "scmd" for i in range(count + 1)])
+    beside = count * 440 + 150 + GAP + 405
+    rst_hp = rp.place(0, -beside, 2000, 0.13, ["rst_c"], ["high_p", "high_n"])
+    park_cmd = rp.place(0, beside, 1000, 0.13, ["pd_c"], [None, "vdd"])
     rst_hn = ra.place(0, -605, 1000, 0.13, ["rst_t"], ["high_p", "high_n"])
     rst_l = ra.place(0, 605, 2000, 0.13, ["rst_t"], ["low_p", "low_n"])
     cmpd = rc.place(0, -2590, 2000, 0.13, ["pd_c", "pd_c"], ["vss", "scm", "vss"])
@@ -894,7 +896,7 @@ def draw_folded_cascode():
 
     def half(s):
         side = "pn"[s > 0]
-        group = rp.half(s, 2240 + GAP, cmo, alternate(cmo[0]), "cmd", nets["top"], nets["scmo"])
+        group = rp.half(s, beside + 405 + GAP, cmo, alternate(cmo[0]), "cmd", nets["top"], nets["scmo"])
         bars["cmd", s] = fc_bar(c, group, "cmd")
         bars["vbpc", s] = fc_bar(c, rp.half(s, group[-1].end, casp, [(side, casp[0])], "vbpc", nets["high"], nets["top"]), "vbpc")
         high_x[s] = X(s, rp.islands[-1].end + 100)
@@ -929,7 +931,7 @@ def draw_folded_cascode():
 
     low_x, cmd_x = {s: X(s, 10000) for s in (-1, 1)}, cas.x(2)
     yp = rp.straps(reach={"vdd": X(-1, 45000), "scmd": heads["rcmd"][0], **sided("high", high_x)})
-    ya = ra.straps(first=("low",), reach={**sided("high", high_x), **sided("low", low_x)})
+    ya = ra.straps(first=("low",), reach={**sided("high", high_x), **sided("low", low_x), **sided("fold", fold_x)})
     yc = rc.straps(reach={"vss": X(1, 45000)})
     ys = rs.straps(reach={"vss": X(1, 45000), **sided("fold", fold_x)})
     risers = [(X(-1, 45000), yp, "vdd", None), (X(1, 45000), yc, "vss", None), (X(1, 45000), ys, "vss", None),
@@ -954,10 +956,8 @@ def draw_folded_cascode():
     low = {}
 
     def bus(net, bars, x, drop=0, inner=None):
-        if inner is not None:
-            ends = [sorted((b.left + 250, b.right - 250), key=lambda e: abs(e - FC_CX))[not inner] for b in bars]
-        else:
-            ends = [b.center().x for b in bars]
+        ends = [b.center().x if inner is None else sorted((b.left + 250, b.right - 250), key=lambda e: abs(e - FC_CX))[not inner]
+                for b in bars]
         y = bars[0].center().y - drop
         for end in ends:
             via(c, end, y + drop, 1, 4)
@@ -970,7 +970,8 @@ def draw_folded_cascode():
     line = box(c, METAL[1], left.left, left.bottom, right.right, left.top)                # cmd
     bar = fc_bar(c, [xcmd], "cmd")
     box(c, METAL[1], bar.left, min(bar.bottom, line.bottom), bar.right, max(bar.top, line.top))
-    fc_ext(c, xcmd, 1, bar.top)
+    for i in range(1, count + 1, 2):
+        fc_ext(c, xcmd, i, bar.top)
     fc_ext(c, park_cmd, 0, line.top)
     via(c, cmd_x, line.center().y, 1, 3)
     vwire(c, 3, cmd_x, line.center().y, yc["cmd"])
@@ -1037,9 +1038,9 @@ def draw_folded_cascode():
     box(c, METAL[1], refp.gates[0].right - 100, 35530, refp.strips[1].right, 35790)
     hwire(c, 4, X(s, 41600), bcp_pd.act.left - 100, 42340)            # pd_t
     via(c, X(s, 41600), 42340, 3, 4)
-    hwire(c, 2, park_bp.x(1) - 150, X(s, 12000) + 150, 35660)         # vbp
-    via(c, X(s, 12000), 35660, 2, 3)
-    vwire(c, 3, X(s, 12000), 35660, FC_TOP)
+    hwire(c, 2, park_bp.x(1) - 150, vbp_x + 150, 35660)         # vbp
+    via(c, vbp_x, 35660, 2, 3)
+    vwire(c, 3, vbp_x, 35660, FC_TOP)
     fc_ext(c, park_bp, 1, 35660)
     strip_via(c, park_bp, 1, 35660)
     via(c, bcp.x(1), 39200, 1, 4)                                     # vbnc
@@ -1148,8 +1149,8 @@ def draw_folded_cascode():
     strip_via(c, tpd, 1, 49500)
     strip_via(c, tpd, 3, 49500)
     hwire(c, 2, half[-1].x(5), half[1].x(1), 51500)
-    hwire(c, 2, X(-1, 12000), half[1].x(3), 48660)                    # vbp
-    via(c, X(-1, 12000), 48660, 2, 3)
+    hwire(c, 2, vbp_x, half[1].x(3), 48660)                    # vbp
+    via(c, vbp_x, 48660, 2, 3)
     strap(c, tpd, "even", 52500)                                      # stail
     via(c, tpd.x(0), 52500, 2, 3)
     vwire(c, 3, tpd.x(0), yt_head, 52500)
@@ -1212,7 +1213,7 @@ def draw_folded_cascode():
                    ("high_n", high_x[1])):
         fc_pin(c, x, bottom, net)
     for net, x in (("rst_c", X(-1, 43400)), ("rst_t", X(-1, 42500)), ("pd_t", X(-1, 41600)),
-                   ("pd_c", X(-1, 40700)), ("cmc", cmc_x), ("vbp", X(-1, 12000)), ("inp", a0),
+                   ("pd_c", X(-1, 40700)), ("cmc", cmc_x), ("vbp", vbp_x), ("inp", a0),
                    ("inn", a1), ("vbn", X(1, 26000))):
         fc_pin(c, x, FC_TOP, net, -600)
     pin(c, 3, db.Box(X(-1, 46000), FC_TOP - 2000, X(-1, 44000), FC_TOP), "vdd")
@@ -1267,12 +1268,14 @@ def draw_amplifier():
         return pins[name][net] + origin[name]
 
     def jog(a, b, y, net_width=300):
-        """Metal3 from a to height y, Metal4 across, and Metal3 on to b."""
+        """Metal3 from a to height y, Metal4 across, and Metal3 on to b. Ends less than 1 um apart
+        cross on Metal3, since their two vias would be too close."""
+        near = abs(a.x - b.x) < 1000
         vwire(c, 3, a.x, min(a.y, y) - 150, max(a.y, y) + 150, net_width)
-        via(c, a.x, y, 3, 4)
-        hwire(c, 4, min(a.x, b.x) - 190, max(a.x, b.x) + 190, y, net_width)
-        via(c, b.x, y, 3, 4)
+        hwire(c, 3 + (not near), min(a.x, b.x) - 190, max(a.x, b.x) + 190, y, net_width)
         vwire(c, 3, b.x, min(b.y, y) - 150, max(b.y, y) + 150, net_width)
+        for x in () if near else (a.x, b.x):
+            via(c, x, y, 3, 4)
 
     def across(a, x):
         """Metal4 from just outside a side pin straight out to the Metal3 line at x."""

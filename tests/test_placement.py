@@ -212,6 +212,22 @@ def test_pair_wired_abab_fails(first_stage):
     assert any("centroid" in p for p in row_problems(slipped, pair_label))
 
 
+@pytest.mark.parametrize("folding", [
+    '"sink": (28, 1, 14), "casn": (16, 0.5, 8), "cmo": (32, 0.5, 8), "casp": (16, 0.5, 4), "rsink": None, "rcmo": None',
+    '"sink": (32, 1, 16), "casn": (20, 0.5, 10), "cmo": (40, 0.5, 10), "casp": (24, 0.5, 6), "rsink": (6, 25), "rcmo": (4, 29)',
+    '"sink": (30, 1, 15), "casn": (16, 0.5, 8), "cmo": (36, 0.5, 9), "casp": (16, 0.5, 4), "rsink": (7, 29), "rcmo": (4, 29)',
+], ids=["no_resistors", "wider", "odd_ng"])
+def test_resized_stack_keeps_its_placement(tmp_path, folding):
+    copy = tmp_path / "amplifier.py"
+    text, count = re.subn(r"^FOLDING = \{.*?^\}", "FOLDING = {" + folding + "}", SCRIPT.read_text(), flags=re.S | re.M)
+    assert count == 1, "no FOLDING table in the layout script"
+    copy.write_text(text)
+    extracted = Extracted(build(copy, "folded_cascode", tmp_path), "folded_cascode")
+    for find in (sink_row, top_source_row):
+        assert row_problems(*find(extracted)) == []
+    assert "".join(map(pair_label, pair_row(extracted))) == "DabbaD"
+
+
 # MILLER TRIM
 
 def expected_units():

@@ -776,6 +776,11 @@ class Row:
         for i, net in enumerate(strips):
             if net and any(gates[max(0, i - 1):i + 1]):
                 self.strips.setdefault(net, []).append((m, i))
+        for k in (k for k, net in enumerate(gates) if net is None):       # dummy tied below to its strips
+            bar = gate_bar(self.c, Mos([], [m.gates[k]], m.act), "bottom")
+            for i in (k, k + 1):
+                fc_ext(self.c, m, i, bar.bottom)
+            box(self.c, METAL[1], m.strips[k].left, bar.bottom, m.strips[k + 1].right, bar.top)
         self.islands.append(m)
         return m
 
@@ -789,15 +794,6 @@ class Row:
             placed.append(self.place(side, u, size[1], size[2], [None] * inner + [gate] * n + [None] * outer, strips))
             u = placed[-1].end
         return placed
-
-    def dummies(self):
-        """Ties each dummy's gate below the row to its two strips."""
-        for m in self.islands:
-            for k in (k for k, net in enumerate(m.nets) if net is None):
-                bar = gate_bar(self.c, Mos([], [m.gates[k]], m.act), "bottom")
-                for i in (k, k + 1):
-                    fc_ext(self.c, m, i, bar.bottom)
-                box(self.c, METAL[1], m.strips[k].left, bar.bottom, m.strips[k + 1].right, bar.top)
 
     def straps(self, first=(), reach=None):
         """A Metal2 strap for each net on 0.5 um tracks, in the order the nets appear from the left
@@ -911,8 +907,6 @@ def draw_folded_cascode():
 
     for s in (-1, 1):
         half(s)
-    for row in (rp, ra, rs):
-        row.dummies()
 
     # WELL AND TIES
     edge = {row: (min(m.act.left for m in row.islands), max(m.act.right for m in row.islands)) for row in (rp, ra, rs)}
@@ -1038,7 +1032,7 @@ def draw_folded_cascode():
     box(c, METAL[1], refp.gates[0].right - 100, 35530, refp.strips[1].right, 35790)
     hwire(c, 4, X(s, 41600), bcp_pd.act.left - 100, 42340)            # pd_t
     via(c, X(s, 41600), 42340, 3, 4)
-    hwire(c, 2, park_bp.x(1) - 150, vbp_x + 150, 35660)         # vbp
+    hwire(c, 2, park_bp.x(1) - 150, vbp_x + 150, 35660)               # vbp
     via(c, vbp_x, 35660, 2, 3)
     vwire(c, 3, vbp_x, 35660, FC_TOP)
     fc_ext(c, park_bp, 1, 35660)
@@ -1149,7 +1143,7 @@ def draw_folded_cascode():
     strip_via(c, tpd, 1, 49500)
     strip_via(c, tpd, 3, 49500)
     hwire(c, 2, half[-1].x(5), half[1].x(1), 51500)
-    hwire(c, 2, vbp_x, half[1].x(3), 48660)                    # vbp
+    hwire(c, 2, vbp_x, half[1].x(3), 48660)                           # vbp
     via(c, vbp_x, 48660, 2, 3)
     strap(c, tpd, "even", 52500)                                      # stail
     via(c, tpd.x(0), 52500, 2, 3)
@@ -1167,7 +1161,6 @@ def draw_folded_cascode():
     row = Row(c, "pmos", yi, 3000)
     pair = row.place(0, 0, 3000, 0.3, [None, "inp", "inn", "inn", "inp", None],
                      ["fold_p", "fold_p", "tail", "fold_n", "tail", "fold_p", "fold_p"])
-    row.dummies()
     box(c, NWELL, X(-1, 4200), 55300, X(1, 4200), 59100)
     for sd in (-1, 1):
         tap(c, X(sd, 3800), yi, X(sd, 3400), yi + 3000, well=True)

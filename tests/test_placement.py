@@ -41,13 +41,13 @@ class Extracted:
         def layer(number):
             return l2n.make_layer(layout.layer(number, 0), f"layer{number}")
 
-        activ, gatpoly, cont, psd, nwell, polyres = (layer(n) for n in (1, 5, 6, 14, 31, 128))
+        activ, gatpoly, cont, nwell, polyres = (layer(n) for n in (1, 5, 6, 31, 128))
         numbers = (8, 10, 30, 50, 67, 126)
         self.metal = dict(zip(numbers, (layer(n) for n in numbers)))
         vias = [layer(n) for n in (19, 29, 49, 66, 125)]
         self.mim, vmim = layer(36), layer(129)
 
-        # resistor bodies are no conductors
+        # devices, with the resistor bodies cut out of the poly
         poly = gatpoly - polyres
         gate, diffusion = poly & activ, activ - poly
         pdiff, ndiff = diffusion & nwell, diffusion - nwell

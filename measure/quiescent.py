@@ -29,6 +29,5 @@ def track_current_ua(t, current, periods):
 
 def track_against_hold_mv(t, value, periods):
     """Worst change of a node from the end of a track to the end of the hold that follows, in mV."""
-    changes = [value_at(t, value, clock.end_of_hold(k)) - value_at(t, value, k * clock.PERIOD + clock.P1_FALL - 1e-9)
-               for k in periods]
+    changes = [value_at(t, value, clock.end_of_hold(k)) - value_at(t, value, clock.end_of_track(k)) for k in periods]
     return 1e3 * max(abs(change) for change in changes)

@@ -91,6 +91,30 @@ def test_a_long_hold_that_still_moves_fails():
         settling.code_errors_mv(holds, [0])
 
 
+def test_a_long_hold_that_rings_fails():
+    # 0.1 mV at 4 MHz ends the last 0.5 us where it started it, two whole periods later
+    schedule, t, v = sweep([(0.8, 10e-9, 0, 1e-6), (-0.8, 10e-9, 0, 1e-6)])
+    inside = (t >= schedule.p2_rise(1)) & (t <= schedule.p2_fall(1))
+    v[inside] += 0.1e-3 * np.sin(2 * np.pi * 4e6 * (t[inside] - schedule.p2_rise(1)))
+    holds = holds_of(schedule, t, v, [(0, "rise"), (0, "fall")])
+    settled = schedule.settled(1)
+    assert abs(np.interp(settled, t, v) - np.interp(settled - settling.DRIFT_WINDOW, t, v)) < 1e-9
+    assert holds[(0, "fall")].drift * 1e3 == pytest.approx(0.2, rel=1e-3)
+    assert holds[(0, "rise")].drift < 1e-9
+    with pytest.raises(SettlingError, match="0 fall"):
+        settling.code_errors_mv(holds, [0])
+
+
+def test_drift_is_the_excursion_inside_the_window():
+    # a 1 mV pulse just inside the window counts, and the same pulse just before it does not
+    t = np.arange(0.0, 2.1e-6 + 0.05e-9, 0.1e-9)
+    v = np.full_like(t, 0.7)
+    v[(t > 1.5e-6 + 5e-9) & (t < 1.5e-6 + 10e-9)] += 1e-3
+    assert settling.drift(t, v, 2e-6) == pytest.approx(1e-3, rel=1e-9)
+    assert settling.drift(t, v, 2e-6 + 20e-9) == pytest.approx(0.0, abs=1e-12)
+    assert settling.drift(t, -v, 2e-6) == pytest.approx(1e-3, rel=1e-9)
+
+
 def test_drift_window_must_fit_the_hold():
     t = np.linspace(0.0, 1e-6, 1001)
     with pytest.raises(SettlingError):

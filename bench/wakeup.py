@@ -16,6 +16,7 @@ CLOCK_START = 100e-9        # clocks are stopped low in sleep and start here
 WINDOWS = (2.4e-6, 3.1e-6)  # run after release
 REFERENCE_HOLDS = 5
 REFERENCE_SPREAD = 0.04e-3  # over the last three holds
+REFERENCE_ERROR = 5e-3      # reference against SAMPLE at a closed-loop gain of 1
 TOLERANCE = 0.4e-3
 BIAS_BAND = 0.5e-3
 PHASES = (0.0, 125e-9, 250e-9, 375e-9)
@@ -101,7 +102,8 @@ class Releases:
         end = CLOCK_START + clock.end_of_hold(REFERENCE_HOLDS - 1) + 5e-9
         t, out, _ = self._run(lambda data_file: deck(code, end, None, data_file))
         holds = range(REFERENCE_HOLDS)
-        self.reference = wakeup.reference_value(wakeup.held_values(t, out, holds, CLOCK_START), REFERENCE_SPREAD)
+        self.reference = wakeup.reference_value(wakeup.held_values(t, out, holds, CLOCK_START), REFERENCE_SPREAD,
+                                                SAMPLE, REFERENCE_ERROR)
 
     def _run(self, make_deck):
         # each run has its own files, since runs of one code may go side by side

@@ -33,22 +33,31 @@ def held_values(t, out, holds, clock_start):
     return np.array([value_at(t, out, clock_start + clock.end_of_hold(k)) for k in holds])
 
 
-def reference_value(held, spread, last=3):
+def reference_value(held, spread, applied, tolerance, last=3):
     """Held value of a run that never slept, from its last holds, which must agree within spread.
 
     Earlier holds of the run are left out, because the run starts from an operating point and
-    not from the state that running keeps.
+    not from the state that running keeps. The value must hold the applied sample within
+    tolerance, since a run that is dead in the same way as a release would agree with it.
     """
     held = _vector(held, "reference holds")
     if last < 2 or held.size < last:
         raise WakeupError(f"the reference run needs {max(last, 2)} holds or more to show that it is steady")
+    if not (np.isfinite(applied) and tolerance > 0):
+        raise WakeupError("the applied sample must be a number and the tolerance positive")
     tail = held[-last:]
     if np.ptp(tail) > spread:
         raise WakeupError(
             f"the reference run is not steady: its last {last} holds spread {np.ptp(tail) * 1e3:.4f} mV, "
             f"more than {spread * 1e3:.4f} mV"
         )
-    return float(tail[-1])
+    value = float(tail[-1])
+    if not abs(value - applied) <= tolerance:
+        raise WakeupError(
+            f"the reference run holds {value * 1e3:.3f} mV against an applied {applied * 1e3:.3f} mV, "
+            f"more than {tolerance * 1e3:g} mV off, so it does not hold the sample"
+        )
+    return value
 
 
 def first_settled(values, reference, tolerance, confirm=2):

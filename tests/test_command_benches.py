@@ -285,3 +285,24 @@ def test_wakeup_bench_fails_on_an_unsteady_reference(tmp_path, monkeypatch, caps
     monkeypatch.setattr(wakeup_bench, "simulate", unsteady)
     assert wakeup_bench.main() == 1
     assert "not steady" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stuck", [0.0, 1.1, -1.1])
+def test_wakeup_bench_fails_on_a_dead_reference(tmp_path, monkeypatch, capsys, stuck):
+    # the released runs never wake, and a reference stuck where they are would pass them at the first hold
+    circuit = WakeCircuit(tmp_path, {code: 1.0 for code in range(8)})
+
+    def dead(folder, name, deck):
+        circuit(folder, name, deck)
+        path = tmp_path / data_file(deck)
+        lines = path.read_text().splitlines()
+        t = np.array([float(line.split()[0]) for line in lines[1:]])
+        write_wrdata(path, ["time", "v(outp,outn)", "v(xdut.isnk_fc)"],
+                     [t, np.full_like(t, stuck), np.full_like(t, 0.6)])
+
+    monkeypatch.setattr(wakeup_bench, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(wakeup_bench, "simulate", dead)
+    assert wakeup_bench.main() == 1
+    output = capsys.readouterr()
+    assert "does not hold the sample" in output.err
+    assert "time_us" not in output.out

@@ -67,23 +67,63 @@ def test_first_settled_rejects_garbled_input(values, reference, tolerance):
 
 
 # REFERENCE RUN
+SAMPLE = 0.7
+REFERENCE_ERROR = 5e-3
+
+
 def test_reference_value_of_a_steady_run():
-    assert wakeup.reference_value([0.70001, 0.70002, 0.70003], 0.04e-3) == pytest.approx(0.70003)
+    assert wakeup.reference_value([0.70001, 0.70002, 0.70003], 0.04e-3, SAMPLE, REFERENCE_ERROR) == pytest.approx(0.70003)
 
 
 def test_reference_value_leaves_out_the_first_holds():
     # a run that creeps up to its steady value, as one from an operating point does
     held = 0.6998 - 0.4e-3 * 0.54 ** np.arange(10)
-    assert wakeup.reference_value(held, 0.04e-3) == pytest.approx(held[-1])
+    assert wakeup.reference_value(held, 0.04e-3, SAMPLE, REFERENCE_ERROR) == pytest.approx(held[-1])
     with pytest.raises(WakeupError, match="not steady"):
-        wakeup.reference_value(held[:5], 0.04e-3)
+        wakeup.reference_value(held[:5], 0.04e-3, SAMPLE, REFERENCE_ERROR)
 
 
 @pytest.mark.parametrize("held", [[0.70, 0.7001, 0.7001], [0.7001, 0.7001, 0.70], [0.7, 0.7], [],
                                   [0.7, 0.7, float("nan")], [0.7, float("nan"), 0.7, 0.7]])
 def test_reference_value_rejects_an_unsteady_or_garbled_run(held):
     with pytest.raises(WakeupError):
-        wakeup.reference_value(held, 0.04e-3)
+        wakeup.reference_value(held, 0.04e-3, SAMPLE, REFERENCE_ERROR)
+
+
+@pytest.mark.parametrize("stuck", [0.0, 1.1, -1.1])
+def test_a_dead_reference_run_fails(stuck):
+    # a reference dead in the same way as the released run would read as woken at the first hold
+    with pytest.raises(WakeupError, match="does not hold the sample"):
+        wakeup.reference_value([stuck] * 5, 0.04e-3, SAMPLE, REFERENCE_ERROR)
+
+
+@pytest.mark.parametrize("held, good", [
+    (0.6990, True),     # 0.15 % gain error at 0.7 V
+    (0.7010, True),
+    (0.6952, True),
+    (0.7048, True),
+    (0.6948, False),
+    (0.7052, False),
+    (-0.7, False),      # the sample with the wrong sign
+])
+def test_reference_against_the_applied_sample_in_both_signs(held, good):
+    if good:
+        assert wakeup.reference_value([held] * 3, 0.04e-3, SAMPLE, REFERENCE_ERROR) == pytest.approx(held)
+    else:
+        with pytest.raises(WakeupError, match="does not hold the sample"):
+            wakeup.reference_value([held] * 3, 0.04e-3, SAMPLE, REFERENCE_ERROR)
+    # a negative sample, the held values mirrored
+    if good:
+        assert wakeup.reference_value([-held] * 3, 0.04e-3, -SAMPLE, REFERENCE_ERROR) == pytest.approx(-held)
+    else:
+        with pytest.raises(WakeupError, match="does not hold the sample"):
+            wakeup.reference_value([-held] * 3, 0.04e-3, -SAMPLE, REFERENCE_ERROR)
+
+
+@pytest.mark.parametrize("applied, tolerance", [(float("nan"), 5e-3), (0.7, 0.0), (0.7, float("nan"))])
+def test_reference_value_rejects_a_garbled_sample_or_tolerance(applied, tolerance):
+    with pytest.raises(WakeupError):
+        wakeup.reference_value([0.7] * 3, 0.04e-3, applied, tolerance)
 
 
 # HOLDS AND TIMES

@@ -6,7 +6,7 @@ from pathlib import Path
 from bench import loop
 from bench.spice import ROOT, BenchError, deck_header, logic_pwl, simulate, spiceinit, transient_control
 from measure import settling
-from measure.clock import HoldSchedule
+from measure.clock import FIRST_PERIOD, HOLD, HoldSchedule
 from measure.loop import LoopError
 from measure.sampling import largest_change_mv
 from measure.waveform import read_wrdata
@@ -21,12 +21,18 @@ EDGE = 0.5e-9
 
 # CLOCK AND SOURCE WAVEFORMS
 class Sweep:
-    """One long hold for each code and direction, captured by the SAR at its normal instants."""
+    """One long hold for each code and direction, captured by the SAR at its normal instants.
+
+    The long holds follow normal periods at the first code, which start the run from its
+    operating point and are read by nothing.
+    """
 
     def __init__(self, hold=LONG_HOLD):
         self.keys = [(code, direction) for code in range(TRIM_CODES) for direction in settling.DIRECTIONS]
-        self.samples = [+STEP if direction == "rise" else -STEP for _, direction in self.keys]
-        self.schedule = HoldSchedule([hold] * len(self.keys))
+        self.first = FIRST_PERIOD
+        self.codes = [self.keys[0][0]] * self.first + [code for code, _ in self.keys]
+        self.samples = [-STEP] * self.first + [+STEP if direction == "rise" else -STEP for _, direction in self.keys]
+        self.schedule = HoldSchedule([HOLD] * self.first + [hold] * len(self.keys))
 
     def clocks(self):
         schedule = self.schedule
@@ -46,7 +52,7 @@ class Sweep:
 
     def trim_bit(self, bit):
         # pins change 20 ns into track, while the amplifier is held in reset
-        codes = [code for code, _ in self.keys]
+        codes = self.codes
         level = (codes[0] >> bit) & 1
         points = [(0.0, level)]
         for index in range(1, len(codes)):
@@ -89,8 +95,8 @@ def sweep_holds(folder):
     out = vectors["v(outp,outn)"]
 
     schedule = sweep.schedule
-    holds = settling.read_schedule(t, out, schedule, sweep.keys)
-    after_p2 = largest_change_mv(t, out, [schedule.p2_fall(index) for index in range(len(schedule))], 2e-9)
+    holds = settling.read_schedule(t, out, schedule, sweep.keys, sweep.first)
+    after_p2 = largest_change_mv(t, out, [schedule.p2_fall(index) for index in range(sweep.first, len(schedule))], 2e-9)
     return holds, after_p2
 
 

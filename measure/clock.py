@@ -11,6 +11,10 @@ TRACK_SAMPLE = 200e-9
 SOURCE_LEAD = 1e-9      # source read this long before p1e falls
 RESET_READ = 240e-9     # drive nodes read 5 ns before p1 falls
 
+# A run that starts awake begins from an operating point with the common-mode loop open, and its
+# first track ends up to 40 mV off vcmo, so figures are read from the second period on.
+FIRST_PERIOD = 1
+
 
 def end_of_hold(k):
     return k * PERIOD + P2_FALL - SAR_LEAD

@@ -6,7 +6,7 @@ from measure.current import average
 from measure.waveform import WaveformError, value_at
 
 
-def periods_in(t, first=1):
+def periods_in(t, first=clock.FIRST_PERIOD):
     """Indices of the whole periods of the run, after the first ones that start it up."""
     count = int(np.floor((t[-1] + 1e-12) / clock.PERIOD))
     if count <= first:

@@ -25,10 +25,11 @@ def worst(values):
 
 
 # MAIN FUNCTION
-def held_samples(t, out, sample, count):
-    """Held output at each end of hold and the sample tracked before it, for periods 0 to count-1."""
-    held = np.array([value_at(t, out, clock.end_of_hold(k)) for k in range(count)])
-    applied = np.array([value_at(t, sample, clock.in_track(k)) for k in range(count)])
+def held_samples(t, out, sample, periods):
+    """Held output at each end of hold and the sample tracked before it, for each of the periods."""
+    periods = list(periods)
+    held = np.array([value_at(t, out, clock.end_of_hold(k)) for k in periods])
+    applied = np.array([value_at(t, sample, clock.in_track(k)) for k in periods])
     return held, applied
 
 
@@ -52,16 +53,16 @@ def largest_change_mv(t, v, times, span):
     return worst(abs(value_at(t, v, time + span) - value_at(t, v, time)) * 1e3 for time in times)
 
 
-def drive_reset_mv(t, pairs, count):
-    """Largest difference, in mV, between each node and its reference at the end of the tracks of periods 0 to count-1.
+def drive_reset_mv(t, pairs, periods):
+    """Largest difference, in mV, between each node and its reference at the end of the track of each period.
 
     pairs holds (node, reference) vectors on the time axis t.
     """
-    pairs = list(pairs)
-    if not pairs or count < 1:
+    pairs, periods = list(pairs), list(periods)
+    if not pairs or not periods:
         raise ValueError("no drive nodes or periods to read")
     return worst(abs(value_at(t, node, clock.end_of_track(k)) - value_at(t, reference, clock.end_of_track(k))) * 1e3
-                 for k in range(count) for node, reference in pairs)
+                 for k in periods for node, reference in pairs)
 
 
 # STATIC GAIN
@@ -74,11 +75,11 @@ def gain_error_pct(held, applied):
     return float(abs(1.0 - gain) * 100.0)
 
 
-def code_gain_errors_pct(t, out, source, codes):
-    """Gain error of each trim code in %, code k holding +0.7 V in period 2k and -0.7 V in period 2k+1."""
+def code_gain_errors_pct(t, out, source, codes, first):
+    """Gain error of each trim code in %, code k holding +0.7 V in period first+2k and -0.7 V in the next."""
     errors = []
     for code in range(codes):
-        periods = (2 * code, 2 * code + 1)
+        periods = (first + 2 * code, first + 2 * code + 1)
         held = [value_at(t, out, clock.end_of_hold(k)) for k in periods]
         applied = [value_at(t, source, clock.sampled(k)) for k in periods]
         errors.append(gain_error_pct(held, applied))

@@ -49,14 +49,16 @@ def read_hold(t, v, t_mid, t_end, t_settled, window=DRIFT_WINDOW):
                 drift(t, v, t_settled, window))
 
 
-def read_schedule(t, v, schedule, keys):
-    """Every long hold of a schedule, keyed in its order by (code, direction)."""
+def read_schedule(t, v, schedule, keys, first=0):
+    """The long holds of a schedule from hold first on, keyed in their order by (code, direction)."""
     keys = list(keys)
-    if len(keys) != len(schedule) or len(set(keys)) != len(keys):
-        raise SettlingError(f"{len(keys)} distinct keys are needed for the {len(schedule)} holds of the schedule")
+    if not 0 <= first < len(schedule) or len(keys) != len(schedule) - first or len(set(keys)) != len(keys):
+        raise SettlingError(
+            f"{len(keys)} distinct keys cannot name holds {first} to {len(schedule) - 1} of the schedule"
+        )
     return {
         key: read_hold(t, v, schedule.capture_mid(index), schedule.capture_end(index), schedule.settled(index))
-        for index, key in enumerate(keys)
+        for index, key in enumerate(keys, start=first)
     }
 
 

@@ -98,18 +98,19 @@ def test_gain_error_rejects_garbled_pairs(held, applied):
 
 # HELD SAMPLES ON THE BENCH CLOCK
 def gain_run(gains, after_p2=5e-3):
-    """Source and held output of the gain bench: code k holds +0.7 V in period 2k and -0.7 V in period 2k+1.
+    """Source and held output of the gain bench: code k holds +0.7 V in period 2k+1 and -0.7 V in period 2k+2.
 
     The output is 0 in track and moves by after_p2 once p2 falls, so a read at the wrong instant shows.
+    Period 0 holds -0.7 V at a gain of 0.9, which no figure may read.
     """
-    source, out = [(0.0, 0.7)], []
-    for k in range(2 * len(gains)):
-        applied = 0.7 if k % 2 == 0 else -0.7
-        gain = gains[k // 2]
+    source, out = [(0.0, -0.7)], []
+    for k in range(2 * len(gains) + 1):
+        applied = 0.7 if k % 2 else -0.7
+        gain = gains[(k - 1) // 2] if k else 0.9
         start = k * clock.PERIOD
         source.append((start + 260e-9, -applied))
         out += [(start, 0.0), (start + clock.P2_RISE, gain * applied), (start + clock.P2_FALL, gain * applied + after_p2)]
-    stop = 2 * len(gains) * clock.PERIOD
+    stop = (2 * len(gains) + 1) * clock.PERIOD
     t, vsource = steps(source, stop)
     t_out, vout = steps(out, stop)
     return t_out, vout, np.interp(t_out, t, vsource)
@@ -118,7 +119,7 @@ def gain_run(gains, after_p2=5e-3):
 def test_gain_of_each_code_from_its_own_pair_of_periods():
     gains = [1 - 1e-4 * (code + 1) for code in range(8)]
     t, out, source = gain_run(gains)
-    errors = code_gain_errors_pct(t, out, source, 8)
+    errors = code_gain_errors_pct(t, out, source, 8, 1)
     assert errors == pytest.approx([0.01 * (code + 1) for code in range(8)], abs=1e-6)
     assert worst(errors) == pytest.approx(0.08, abs=1e-6)
 
@@ -127,7 +128,7 @@ def test_gain_worst_in_both_orders_and_signs():
     gains = [1 + 3e-4, 1 - 1e-4, 1 - 9e-4, 1 + 2e-4, 1, 1 - 5e-4, 1 + 4e-4, 1 - 2e-4]
     for ordered in (gains, gains[::-1]):
         t, out, source = gain_run(ordered)
-        errors = code_gain_errors_pct(t, out, source, 8)
+        errors = code_gain_errors_pct(t, out, source, 8, 1)
         assert errors == pytest.approx([abs(gain - 1) * 100 for gain in ordered], abs=1e-6)
         assert worst(errors) == pytest.approx(0.09, abs=1e-6)
 
@@ -135,7 +136,7 @@ def test_gain_worst_in_both_orders_and_signs():
 def test_gain_run_too_short_fails():
     t, out, source = gain_run([1.0] * 7)
     with pytest.raises(ValueError):
-        code_gain_errors_pct(t, out, source, 8)
+        code_gain_errors_pct(t, out, source, 8, 1)
 
 
 @pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
@@ -154,7 +155,7 @@ def test_function_samples_read_at_the_capture_and_in_track():
         out += [(start, 0.0), (start + clock.P2_RISE, value + error + 1e-3), (start + clock.P2_FALL, 0.3)]
     t, vsample = steps(sample, 4 * clock.PERIOD)
     t_out, vout = steps(out, 4 * clock.PERIOD)
-    held, applied = held_samples(t_out, vout, np.interp(t_out, t, vsample), 4)
+    held, applied = held_samples(t_out, vout, np.interp(t_out, t, vsample), range(4))
     assert held == pytest.approx(np.array(samples) + np.array(errors) + 1e-3)
     assert applied == pytest.approx(samples)
     assert offset_mv(held, applied) == pytest.approx(1.15)
@@ -178,10 +179,48 @@ def test_drive_reset_read_at_the_end_of_track():
     reference = np.full_like(t, 0.7)
     # the node matches its reference 5 ns before p1 falls and sits 50 mV off in hold
     node = np.where((t % clock.PERIOD) < clock.P1_FALL, 0.7 + 1e-3 * (t > clock.PERIOD), 0.75)
-    assert drive_reset_mv(t, [(node, reference)], 2) == pytest.approx(1.0, abs=1e-6)
-    assert drive_reset_mv(t, [(reference, node)], 2) == pytest.approx(1.0, abs=1e-6)
+    assert drive_reset_mv(t, [(node, reference)], range(2)) == pytest.approx(1.0, abs=1e-6)
+    assert drive_reset_mv(t, [(reference, node)], range(2)) == pytest.approx(1.0, abs=1e-6)
+    assert drive_reset_mv(t, [(node, reference)], [0]) == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(ValueError):
-        drive_reset_mv(t, [], 2)
+        drive_reset_mv(t, [], range(2))
+    with pytest.raises(ValueError):
+        drive_reset_mv(t, [(node, reference)], [])
+
+
+# DECKS THAT START AWAKE
+def deck_pwl(deck, name):
+    """Time and level points of a PWL source in a bench deck, {vdd} read as 1."""
+    text = (ROOT / "bench" / deck).read_text().replace("\n+", " ")
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", text, re.M)
+    assert match, f"no PWL source {name} in bench/{deck}"
+    fields = match.group(1).split()
+    return (np.array([spice_number(field) for field in fields[0::2]]),
+            np.array([1.0 if field == "{vdd}" else float(field) for field in fields[1::2]]))
+
+
+def deck_stop(deck):
+    text = (ROOT / "bench" / deck).read_text()
+    return spice_number(re.search(r"^\.tran \S+ (\S+)", text, re.M).group(1))
+
+
+def test_function_deck_applies_its_sequence_from_the_first_period_read():
+    t, v = deck_pwl("function.cir", "vsample")
+    applied = [float(np.interp(clock.in_track(k), t, v)) for k in range(1, 17)]
+    assert applied == pytest.approx([0.7, -0.7, 0.65, -0.6, 0.55, -0.5, 0.45, -0.4, 0.35, -0.3, 0.25, -0.2, 0.15,
+                                     -0.1, 0.05, -0.69])
+    assert deck_stop("function.cir") >= clock.end_of_hold(16)
+
+
+def test_gain_deck_sets_each_code_for_its_own_pair_of_periods():
+    bits = [deck_pwl("gain.cir", f"vtrim{bit}") for bit in range(3)]
+    sample = deck_pwl("gain.cir", "vsample")
+    for code in range(8):
+        for k, applied in ((2 * code + 1, 0.7), (2 * code + 2, -0.7)):
+            assert np.interp(clock.sampled(k), *sample) == pytest.approx(applied)
+            read = sum(int(np.interp(clock.sampled(k), *bits[bit]) > 0.5) << bit for bit in range(3))
+            assert read == code
+    assert deck_stop("gain.cir") >= clock.end_of_hold(16)
 
 
 # CAPTURE INSTANTS AGAINST THE P2 EDGES
@@ -231,9 +270,11 @@ def test_trim_sweep_captures_against_its_p2_edges():
     rising, falling = pwl_edges(sweep.clocks()["p2"])
     _, p1_falling = pwl_edges(sweep.clocks()["p1"])
     schedule = sweep.schedule
-    assert len(rising) == len(falling) == len(schedule) == 16
+    # one normal period starts the run, and a long hold follows for each of the 16 keys
+    assert sweep.first == 1
+    assert len(rising) == len(falling) == len(schedule) == 17
     for index, (rise, fall) in enumerate(zip(rising, falling)):
-        assert fall - rise == pytest.approx(LONG_HOLD, abs=1e-12)
+        assert fall - rise == pytest.approx(LONG_HOLD if index else clock.HOLD, abs=1e-12)
         assert schedule.capture_mid(index) == pytest.approx(rise + 122.5e-9, abs=1e-12)
         assert schedule.capture_end(index) == pytest.approx(rise + 243e-9, abs=1e-12)
         assert schedule.settled(index) == pytest.approx(fall - 2e-9, abs=1e-12)

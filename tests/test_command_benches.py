@@ -81,7 +81,16 @@ class TrimCircuit:
         t = np.unique(np.concatenate(axis))
         t = t[t <= stop]
         v = np.zeros_like(t)
-        for index, (code, direction) in enumerate(sweep.keys):
+
+        # the normal period that starts the run holds 50 mV off, still moving, and jumps 30 mV as
+        # p2 falls, none of which may enter a figure
+        assert sweep.first == 1
+        rise, fall = schedule.p2_rise(0), schedule.p2_fall(0)
+        inside = (t >= rise) & (t <= fall + 1e-9)
+        v[inside] = -0.75 + 1e-3 * np.exp(-(t[inside] - rise) / 1e-6)
+        v[(t > fall + 1e-9) & (t <= fall + 3e-9)] = -0.72
+
+        for index, (code, direction) in enumerate(sweep.keys, start=sweep.first):
             sign = 1.0 if direction == "rise" else -1.0
             fast, slow = trim_amplitudes(code, direction)
             tail = self.tail if (code, direction) == (3, "fall") else 0.0

@@ -27,14 +27,16 @@ def on_axis(axis, segments, stop):
 
 # GAIN
 def test_gain_post_prints_every_code_and_the_worst(tmp_path, monkeypatch, capsys):
+    # code k holds +0.7 V in period 2k+1 and -0.7 V in period 2k+2, and period 0 holds a gain of 0.9
     gains = [1 - 2e-4, 1 + 5e-4, 1 - 1e-4, 1 - 3e-4, 1 + 1e-4, 1 - 12e-4, 1 + 2e-4, 1 - 4e-4]
-    stop = 16 * clock.PERIOD
-    source, out = [(0.0, 0.7)], []
-    for k in range(16):
-        applied = 0.7 if k % 2 == 0 else -0.7
+    stop = 17 * clock.PERIOD
+    source, out = [(0.0, -0.7)], []
+    for k in range(17):
+        applied = 0.7 if k % 2 else -0.7
+        gain = gains[(k - 1) // 2] if k else 0.9
         start = k * clock.PERIOD
         source.append((start + 260e-9, -applied))
-        out += [(start, 0.0), (start + clock.P2_RISE, gains[k // 2] * applied), (start + clock.P2_FALL, 0.1)]
+        out += [(start, 0.0), (start + clock.P2_RISE, gain * applied), (start + clock.P2_FALL, 0.1)]
     axis = np.unique(np.concatenate([steps(source, stop)[0], steps(out, stop)[0]]))
     write_wrdata(tmp_path / "gain.txt", ["time", "v(outp,outn)", "v(vinp,vinn)"],
                  [axis, on_axis(axis, out, stop), on_axis(axis, source, stop)])
@@ -63,22 +65,26 @@ def test_gain_post_fails_without_its_file(tmp_path, monkeypatch):
 
 # FUNCTION
 def test_function_post_figures(tmp_path, monkeypatch, capsys):
+    # period 0 starts from the operating point: it holds 5 mV of error, moves 20 mV around the
+    # capture and after p2 falls, and leaves a drive node 30 mV off, none of which may be read
     count = function_post.SAMPLES
-    stop = count * clock.PERIOD
-    samples = [0.7 * (-1) ** k * (1 - k / 20) for k in range(count)]
-    errors = [0.1e-3 * ((k * 7) % 5 - 2) for k in range(count)]
-    errors[9] = 0.6e-3
+    stop = (count + 1) * clock.PERIOD
+    samples = [-0.69] + [0.7 * (-1) ** k * (1 - k / 20) for k in range(count)]
+    errors = [5e-3] + [0.1e-3 * ((k * 7) % 5 - 2) for k in range(count)]
+    errors[10] = 0.6e-3
     sample, out, high = [(0.0, samples[0])], [], []
-    for k in range(count):
+    for k in range(count + 1):
         start = k * clock.PERIOD
-        if k + 1 < count:
+        if k < count:
             sample.append((start + 260e-9, samples[k + 1]))
         value = samples[k] + errors[k] + 2e-3
         # the output moves 0.1 mV in the 2 ns before the capture, and 4 mV in the 2 ns after p2 falls
-        out += [(start, 0.0), (start + clock.P2_RISE, value - 0.1e-3), (start + clock.P2_FALL - 3e-9, value),
-                (start + clock.P2_FALL + 1e-9, value + 4e-3), (start + clock.P2_FALL + 3e-9, 0.0)]
-        # one drive node 1.5 mV off its replica at the end of track in period 5
-        high += [(start, 0.73 + (1.5e-3 if k == 5 else 0.0)), (start + clock.P1_FALL + 1e-9, 0.5)]
+        moved = 20e-3 if k == 0 else 0.1e-3, 20e-3 if k == 0 else 4e-3
+        out += [(start, 0.0), (start + clock.P2_RISE, value - moved[0]), (start + clock.P2_FALL - 3e-9, value),
+                (start + clock.P2_FALL + 1e-9, value + moved[1]), (start + clock.P2_FALL + 3e-9, 0.0)]
+        # one drive node 1.5 mV off its replica at the end of track in period 6
+        offset = {0: 30e-3, 6: 1.5e-3}.get(k, 0.0)
+        high += [(start, 0.73 + offset), (start + clock.P1_FALL + 1e-9, 0.5)]
     pieces = [steps(sample, stop)[0], steps(out, stop)[0], steps(high, stop)[0]]
     axis = np.unique(np.concatenate(pieces))
     vhref = np.full_like(axis, 0.73)
@@ -97,7 +103,7 @@ def test_function_post_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     function_post.main()
     found = figures(capsys)
-    mean = np.mean(errors)
+    mean = np.mean(errors[1:])
     assert found["offset_mv"] == pytest.approx((mean + 2e-3) * 1e3, abs=1e-4)
     assert found["error_mv"] == pytest.approx((0.6e-3 - mean) * 1e3, abs=1e-4)
     assert found["before_capture_mv"] == pytest.approx(0.1, abs=1e-4)

@@ -170,3 +170,16 @@ def test_schedule_and_keys_must_match():
         settling.read_schedule(t, v, schedule, [(0, "rise")])
     with pytest.raises(SettlingError):
         settling.read_schedule(t, v, schedule, [(0, "rise"), (0, "rise")])
+    with pytest.raises(SettlingError):
+        settling.read_schedule(t, v, schedule, [(0, "rise"), (0, "fall")], first=1)
+    with pytest.raises(SettlingError):
+        settling.read_schedule(t, v, schedule, [], first=2)
+
+
+def test_holds_before_first_are_not_read():
+    # the first hold still moves by 1 mV, and the second is keyed from its own instants
+    schedule, t, v = sweep([(0.8, 10e-9, 1e-3, 1e-6), (-0.8, 10e-9, 0, 1e-6)])
+    holds = settling.read_schedule(t, v, schedule, [(0, "fall")], first=1)
+    assert list(holds) == [(0, "fall")]
+    assert holds[(0, "fall")].settled == pytest.approx(-0.8, abs=1e-9)
+    assert settling.largest_drift_mv(holds) < 1e-6

@@ -17,9 +17,10 @@ def main():
     t, vectors = read_wrdata(path, names)
     out = vectors["v(outp,outn)"]
 
-    held, applied = held_samples(t, out, vectors["v(sample)"], SAMPLES)
-    p2_falls = [clock.p2_fall(k) for k in range(SAMPLES)]
-    captures = [clock.end_of_hold(k) for k in range(SAMPLES)]
+    periods = range(clock.FIRST_PERIOD, clock.FIRST_PERIOD + SAMPLES)
+    held, applied = held_samples(t, out, vectors["v(sample)"], periods)
+    p2_falls = [clock.p2_fall(k) for k in periods]
+    captures = [clock.end_of_hold(k) for k in periods]
     pairs = [(vectors[f"v(xdut.xamp.{node})"], vectors[f"v(xdut.xamp.{reference})"])
              for node, reference in zip(DRIVE, REFERENCE)]
 
@@ -27,7 +28,7 @@ def main():
     print(f"offset_mv = {offset_mv(held, applied):.4f}")
     print(f"after_p2_mv = {largest_change_mv(t, out, p2_falls, 2e-9):.4f}")
     print(f"before_capture_mv = {largest_change_mv(t, out, [time - 2e-9 for time in captures], 2e-9):.4f}")
-    print(f"drive_reset_mv = {drive_reset_mv(t, pairs, SAMPLES):.4f}")
+    print(f"drive_reset_mv = {drive_reset_mv(t, pairs, periods):.4f}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,26 @@ After a sleep, set A is stale in the first track, so the first track can start f
 
 The whole 16 uA top current of each branch comes from the common-mode mirror, so the loop can correct any branch imbalance and the held common mode stays within a few mV of vcmo. A cascode on vfn holds the drain of the common-mode device near the drain voltage of the cmref diode that it copies. A 1.8 pF capacitor on cmc divides the sensed common mode by about seven, which keeps the crossover near 7 MHz and the margin above 60 degrees in both phases at every code.
 
-In track cmc reaches only set A, whose charge has no DC path. A pmos held just below threshold joins set A's top plate to cmref through 2 to 150 Mohm, which gives the operating point a level and drains the set far slower than the half period in which it acts. Benches that start awake hold set A's plates at vcmo in the operating point, as a hold would have written them.
+In track cmc reaches only set A, whose charge has no DC path. A pmos held just below threshold joins set A's top plate to cmref through 2 to 150 Mohm, which gives the operating point a level and drains the set far slower than the half period in which it acts.
+
+## Runs that start awake
+
+Benches that start awake hold set A's plates at vcmo in the operating point, so set A starts with the charge that a hold writes. That is not the hold state, because the common-mode loop is open in DC.
+- The outputs sit near the upper rail, held back only by the current that the .ic draws through set A's 5 kohm switches (about 84 uA a side at tt, 0.42 V across a switch of about 5 kohm).
+- cmc starts at cmref, or 1 mV below it at fast, where the sleep pull-down leaks. In a running circuit it sits 1.9 mV above cmref at tt and 4.0 mV above at slow.
+- The cmc node keeps that error, multiplied by eight to nine (the 1.8 pF on cmc and the gates that it drives, against the 0.3 pF of set A), so the first track ends 9 to 39 mV off vcmo.
+
+No numeric .ic can start the run in the hold state, because the running level of cmc differs by corner and by mismatch sample, and eight to nine times its error lands in the first track. An .ic of vdd/2 on both outputs as well was tried and not kept: the outputs rose 0.47 V above vdd/2 within 5 ns at tt, and the first track still ended 14.6 mV off. Set B is written in the first track, so the first hold starts within 0.2 mV of its running common mode, and the second track ends within 0.03 mV of its running value. No figure reads period 0, so the function and gain benches apply their first sample in period 1, the trim sweep starts with one normal period, and the quiescent and active figures skip it as before.
+
+The table gives the first periods of a 2 us run with code 4 and alternating samples of +-0.7 V (function bench circuit, extracted amplifier core, the other blocks from their schematics, run with `signoff sim` and not kept). Common modes are against vcmo at the end of track (240 ns into the period) and at the SAR capture.
+
+| Corner | Outputs at 0 | Highest output, first track | Track end, period 0 | Track end, period 1 | Track end, period 2 | Hold, period 0 | Hold, period 1 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.022 V | 1.194 V | 17.70 mV | 1.59 mV | 1.58 mV | 2.23 mV | 2.40 mV |
+| slow | 0.958 V | 1.083 V | 39.39 mV | 3.84 mV | 3.82 mV | 4.58 mV | 4.59 mV |
+| fast | 0.855 V | 1.011 V | 9.08 mV | -0.38 mV | -0.39 mV | 1.06 mV | 1.19 mV |
+
+The first track had set the drive_reset figure at tt and slow. Read from period 1, it falls from 3.64 to 3.14 mV at tt and from 7.90 to 7.18 mV at slow, and stays at 10.24 mV at fast (function bench, extracted amplifier core). The function error moves by at most 0.004 mV, the worst gain error of each corner by at most 0.00015 % (single codes by up to 0.0008 %), and the trim figures at tt do not move.
 
 ## First-stage currents
 

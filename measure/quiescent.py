@@ -6,7 +6,7 @@ from measure.current import average
 from measure.waveform import WaveformError, value_at
 
 
-def periods_in(t, first=1):
+def periods_in(t, first=clock.FIRST_PERIOD):
     """Indices of the whole periods of the run, after the first ones that start it up."""
     count = int(np.floor((t[-1] + 1e-12) / clock.PERIOD))
     if count <= first:
@@ -29,6 +29,5 @@ def track_current_ua(t, current, periods):
 
 def track_against_hold_mv(t, value, periods):
     """Worst change of a node from the end of a track to the end of the hold that follows, in mV."""
-    changes = [value_at(t, value, clock.end_of_hold(k)) - value_at(t, value, k * clock.PERIOD + clock.P1_FALL - 1e-9)
-               for k in periods]
+    changes = [value_at(t, value, clock.end_of_hold(k)) - value_at(t, value, clock.end_of_track(k)) for k in periods]
     return 1e3 * max(abs(change) for change in changes)

@@ -81,7 +81,16 @@ class TrimCircuit:
         t = np.unique(np.concatenate(axis))
         t = t[t <= stop]
         v = np.zeros_like(t)
-        for index, (code, direction) in enumerate(sweep.keys):
+
+        # the normal period that starts the run holds 50 mV off, still moving, and jumps 30 mV as
+        # p2 falls, none of which may enter a figure
+        assert sweep.first == 1
+        rise, fall = schedule.p2_rise(0), schedule.p2_fall(0)
+        inside = (t >= rise) & (t <= fall + 1e-9)
+        v[inside] = -0.75 + 1e-3 * np.exp(-(t[inside] - rise) / 1e-6)
+        v[(t > fall + 1e-9) & (t <= fall + 3e-9)] = -0.72
+
+        for index, (code, direction) in enumerate(sweep.keys, start=sweep.first):
             sign = 1.0 if direction == "rise" else -1.0
             fast, slow = trim_amplitudes(code, direction)
             tail = self.tail if (code, direction) == (3, "fall") else 0.0
@@ -285,3 +294,24 @@ def test_wakeup_bench_fails_on_an_unsteady_reference(tmp_path, monkeypatch, caps
     monkeypatch.setattr(wakeup_bench, "simulate", unsteady)
     assert wakeup_bench.main() == 1
     assert "not steady" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("stuck", [0.0, 1.1, -1.1])
+def test_wakeup_bench_fails_on_a_dead_reference(tmp_path, monkeypatch, capsys, stuck):
+    # the released runs never wake, and a reference stuck where they are would pass them at the first hold
+    circuit = WakeCircuit(tmp_path, {code: 1.0 for code in range(8)})
+
+    def dead(folder, name, deck):
+        circuit(folder, name, deck)
+        path = tmp_path / data_file(deck)
+        lines = path.read_text().splitlines()
+        t = np.array([float(line.split()[0]) for line in lines[1:]])
+        write_wrdata(path, ["time", "v(outp,outn)", "v(xdut.isnk_fc)"],
+                     [t, np.full_like(t, stuck), np.full_like(t, 0.6)])
+
+    monkeypatch.setattr(wakeup_bench, "spiceinit", lambda folder: None)
+    monkeypatch.setattr(wakeup_bench, "simulate", dead)
+    assert wakeup_bench.main() == 1
+    output = capsys.readouterr()
+    assert "does not hold the sample" in output.err
+    assert "time_us" not in output.out

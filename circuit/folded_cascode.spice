@@ -22,14 +22,17 @@ xrbcp_src vdd sbcp vss rppd w=0.5u l=29u
 xbcp_pd sbcp pd_t sbcp_on vdd sg13_lv_pmos w=1u l=0.35u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 xbcp_src vbnc vbp sbcp_on vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.6u pd=8.6u  ; 2 uA copy of xrefp
 xbnc vbnc vbnc rbn_top vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u   ; 0.5 uA/um like the nmos cascodes
-xrbnc_1 rbn_top rbn_1 vss rppd w=0.5u l=45u                                              ; about 70 k in three bars, which splits the low node between sink and cascode at fast
-xrbnc_2 rbn_1 rbn_2 vss rppd w=0.5u l=45u
-xrbnc_3 rbn_2 vss vss rppd w=0.5u l=45u
+xrbnc_1 rbn_top rbn_1 vss rppd w=0.5u l=27u                                               ; about 70 k in five bars, which splits the low node between sink and cascode at fast
+xrbnc_2 rbn_1 rbn_2 vss rppd w=0.5u l=27u
+xrbnc_3 rbn_2 rbn_3 vss rppd w=0.5u l=27u
+xrbnc_4 rbn_3 rbn_4 vss rppd w=0.5u l=27u
+xrbnc_5 rbn_4 vss vss rppd w=0.5u l=27u
 xbcn_pd vbpc pd_c sbcn_on vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
 xbcn_snk sbcn_on vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u  ; 2 uA copy of xrefn
 xbpc vbpc vbpc rbp_top vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.16p ad=1.16p ps=8.6u pd=8.6u  ; 0.5 uA/um like the pmos cascodes
-xrbpc_1 vdd rbp_1 vss rppd w=0.5u l=45u                                                  ; about 46 k in two bars
-xrbpc_2 rbp_1 rbp_top vss rppd w=0.5u l=45u
+xrbpc_1 vdd rbp_1 vss rppd w=0.5u l=29u                                                  ; about 45 k in three bars
+xrbpc_2 rbp_1 rbp_2 vss rppd w=0.5u l=29u
+xrbpc_3 rbp_2 rbp_top vss rppd w=0.5u l=29u
 
 * INPUT PAIR
 xrtail vdd stail vss rppd w=6u l=29u                                                       ; 1.25 k, 30 mV

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). A review of the landed circuit added L0 to L12, and a separate reading of the track-state change (doc/track-state.md), by a reviewer who had only the specification, the plan and that note, added L13 to L18. Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the CI run of 2026-12-25 recorded in doc/results.md unless a row names another run. Rows 1 to 11 and R1 to R4 keep the results of the first whole circuit, from the run of 2026-12-24, where L0 to L18 do not supersede them.
+The plan was reviewed before any circuit was drawn, by working concrete failing cases through it. The table keeps each fault that held, its fix, and the run that now covers it. A second reading of the plan added four cases (R1 to R4 below). A review of the landed circuit added L0 to L12, and a separate reading of the track-state change (doc/track-state.md), by a reviewer who had only the specification, the plan and that note, added L13 to L18. A review of the landing with the drawn amplifier, which ran the clean-clone CI, read the netlists, the layout script and the GDS, ran its own decks at the corners and crossings and applied deliberate slips to the figure code, added E1 to E10. E1 to E10 name the run behind each result. Results are from the schematic, from ``signoff run signoff/sample_hold.toml`` unless a row names another bench, and the figures are those of the CI run of 2026-12-25 recorded in doc/results.md unless a row names another run. Rows 1 to 11 and R1 to R4 keep the results of the first whole circuit, from the run of 2026-12-24, where L0 to L18 do not supersede them.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
    * - 10
      - At 85 C the folding sinks raise the excess noise factor, and the integrated noise passes 150 uV.
      - low
-     - The folding sinks and the tail are degenerated with rppd resistors. The noise row is computed at every corner.
+     - The folding sinks and the tail were degenerated with rppd resistors. The sinks lost theirs for headroom at fast (E1), and the noise row is computed at every corner.
      - noise row (stretch)
      - Not met: 296 uV at tt, 260 uV at slow and 355 uV at fast. The sampled part is 75 uV, and the hold-phase part is the thermal noise of the 6 um input pair over the closed-loop bandwidth (doc/notes-amplifier.md).
    * - 11
@@ -172,7 +172,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
    * - L11
      - The hold-phase noise is twice the stretch limit, with about 33 nV per root hertz input-referred against the 21 nV that the notes gave.
      - low (stretch row)
-     - Analysis and decision in doc/notes-amplifier.md: 35 nV per root hertz, noise bandwidth 62 MHz, and 150 uV would need about four times gm1 and Cc and would pass the supply-current row. The first stage keeps its size.
+     - Analysis and decision in doc/notes-amplifier.md: 35 nV per root hertz, noise bandwidth 62 MHz, and 150 uV would need about four times gm1 and Cc. That analysis was wrong (E9): the fourfold route lands near 220 uV. The first stage keeps its size.
      - noise row (stretch)
      - 285.5 uV at tt, not met, printed.
    * - L12
@@ -217,3 +217,63 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - This table and R2 were rewritten. vfp at slow was measured rather than estimated.
      - this table; a hand-run quiescent transient at slow (not kept)
      - vfp sits at 0.167 V at slow, 17 mV above the compliance.
+   * - E1
+     - At ff and 85 C the folding sink sat 50 mV inside its vdss, the top source 2 mV and the pmos cascode 21 to 30 mV (-69 mV at ff_wcs), because the low node is the output nmos gate at 0.28 to 0.30 V, and the first-stage gain fell to 34 (30 at 1.08 V). Over 8 mismatch samples at fast and 1.08 V the gain error reached 0.166 %.
+     - high
+     - The sinks and top sources lost their 30 mV degeneration and run at half their density, and the cascode gates are lifted by 2 uA in rppd, whose drop follows vdss with temperature. The 50 mV aim is out of reach at the fast conditions (vdss stays above about 4.5 kT/q), so the nmos stack is centred there, with three attempts in doc/notes-amplifier.md. Own row gain_mismatch_low_supply.
+     - bench/devices/amplifier_op.cir prints every signal-path device's margin at 0 and +-0.7 V (doc/sizing.md, Headroom of the signal path); gain_mismatch at tt and fast, gain_mismatch_low_supply, phase_margin_mismatch, drive_reset; pending row headroom
+     - Schematic, commit 06348c1: worst margin -6, -10 and -14 mV at fast, ff_hot_low and ff_wcs (nmos cascode), at least 14 mV at tt, slow and the slow crossings. First-stage gain 57 at fast and 53 at 1.08 V. Gain error over 8 samples at fast and 1.08 V 0.052 to 0.072 %; phase margin over 8 samples 56.2 to 62.1 degrees at fast and 54.5 to 60.4 at fast and 1.08 V; common-mode margin at ss_bcs over 8 samples 52.8 degrees in hold and 52.5 in track. drive_reset at fast fell from 10.15 to 7.59 mV and at ff_wcs from 10.89 to 8.29 mV, and rose at slow to 9.43 mV and at ss_bcs to 12.23 mV.
+   * - E2
+     - The input pair was one four-finger cell A B B A with its dummies on separate Activ 0.40 um away, so both inp fingers sat at the diffusion ends and both inn fingers inside. Common centroid cancels a gradient but not that difference in diffusion length and neighbours, and the kit models cannot show it.
+     - medium
+     - The pair is drawn D A B B A D on one Activ at one 0.68 um gate pitch. The dummies have gate, source and drain on fold_p, in the tail's well.
+     - tests/test_placement.py (input pair order, and a pair wired A B A B, which must fail)
+     - Order D A B B A D on one Activ at one pitch, centroid offset 0.0 nm (`python3 -m pytest -q tests/test_placement.py`, extracted GDS).
+   * - E3
+     - The folding sinks sat side by side with centroids 28.6 um apart and no dummies, the common-mode stack sat beside one cascode, and xcmd and its park sat at different distances from the two top sources, while the layout note claimed mirrored halves with row-end dummies. The sinks and top sources carry the whole folding current.
+     - medium
+     - The folding stack is drawn from a size table: sinks and top sources interleaved by island in mirrored halves, one call a side, with dummies on the same Activ, cascodes mirrored with end dummies, xcmd on the centre line with the high-node reset and the cmd park at equal distances, and the common-mode stack centred on xcm. The layout note was corrected.
+     - tests/test_placement.py (finger order, common centroid and end dummies of the sinks and top sources; stacks resized from the table)
+     - Centroid offsets 0.0 nm for the sinks and the top sources (`python3 -m pytest -q tests/test_placement.py`, extracted GDS).
+   * - E4
+     - Nothing checked the placement: one trim row changed from p2 n2 p2 n2 to n2 p2 p2 n2 still passed DRC and LVS, and a pair wired A B A B would have too.
+     - medium
+     - tests/test_placement.py extracts each block with KLayout and checks the finger order, centroids and end dummies of the input pair, sinks and top sources, and each trim unit's bit, side, mirror image and centroid against circuit/miller_trim.spice. The planted slip tests/faults/trim_unit_swapped.patch swaps two trim units of bit 2 in a copy.
+     - tests/test_placement.py (the planted slip must fail), signoff/amplifier.toml fault for the crossed unit
+     - The swapped copy passes DRC and LVS (`signoff run --only drc,lvs` on the copy) and fails the placement check with the bit-2 centroids 0.25 columns off centre.
+   * - E5
+     - The read instants and windows of the quiescent figures were not pinned: the tests used waveforms flat through the hold and a current constant through the track, so a common mode read at mid-hold, a track current averaged over half the track, or a replica change read at mid-hold all passed.
+     - low
+     - Three known-answer tests whose waveforms move where a wrong instant or window reads another value. They found that the replica's end-of-track value was read 4 ns late, after p1e falls, and it is now read at the end of track.
+     - tests/test_quiescent.py; 14 wrong copies of the figure code, each of which fails (run once, not kept)
+     - At tt the replica rows move from 0.1137 to 0.1151 mV (vhref) and from 0.0070 to 0.0040 mV (vlref), from the same waveform of `signoff sim signoff/sample_hold.toml quiescent --corner tt`.
+   * - E6
+     - The long-hold drift check could have passed a long hold that rings, because its test used a monotonic tail, where the end-to-end change equals the excursion.
+     - low
+     - None needed in the figure code: the drift is already the excursion (largest less smallest) over the window. A ringing case was added.
+     - tests/test_settling.py, a tail ringing 0.1 mV at 4 MHz that ends where it began, which must fail
+     - The ringing case reads 0.2 mV and is refused. A copy that takes the end-to-end change fails both new tests.
+   * - E7
+     - The wake-up bench compared each held value with a reference run that never slept, but never checked the reference against the applied sample, so a reference dead in the same way as the released run read as woken at the first hold.
+     - medium
+     - The reference must hold the applied 0.7 V sample at a gain of 1 within 5 mV, or the bench stops with an error.
+     - tests/test_wakeup.py, references stuck at 0, 1.1 and -1.1 V differential and the edges at 4.8 and 5.2 mV, and the whole bench on a dead reference
+     - The wake-up row is unchanged at tt (1.2586 us, `signoff sim signoff/sample_hold.toml wakeup --corner tt`). The held values of a reference run are 0.1 to 0.6 mV from 0.7 V at tt, slow and fast.
+   * - E8
+     - The benches that start awake began their first track with the outputs near the upper rail (1.022 V at tt, 0.958 V at slow, 0.855 V at fast), because the CMFB capacitors are open in DC, and the first track ended 9 to 39 mV off vcmo.
+     - low
+     - The first period is left out of every figure: the function and gain decks apply their first sample in period 1 and the trim sweep begins with one plain period. An .ic of vdd/2 on the outputs was tried and fails, because cmc starts at cmref rather than its running level, which moves with corner and sample.
+     - the post and trim-bench tests put junk in period 0; the function and gain decks are parsed for the first sample's period
+     - The first track that is read ends 1.59, 3.84 and -0.38 mV off vcmo at tt, slow and fast, within 0.02 mV of the running value (a 2 us deck run with signoff sim, not kept). drive_reset at tt and slow moved from 3.64 and 7.90 to 3.14 and 7.18 mV on the circuit before E1.
+   * - E9
+     - The reason given for the missed noise row said that Cc near 4 to 5 pF and gm1 near 600 to 700 uS would meet 150 uV, but only the 10 to 100 MHz band follows Cc, and the folding sinks and top sources give most of the first stage's noise.
+     - low (stretch row)
+     - The device bench noise_breakdown breaks the hold-phase noise down by device group and band at codes 0, 4 and 7, and doc/notes-amplifier.md carries the table and the corrected analysis. The circuit is not changed for this row.
+     - noise_breakdown device bench with its test; noise row (stretch)
+     - Schematic at tt, code 4: 323.0 uV in hold, 331.5 uV in all. Top sources 40.7 % of the power, sinks 22.0 %, input pair 15.0 %, the output side 150 uV on its own. The fourfold route lands near 220 uV. Not met, printed.
+   * - E10
+     - Three documents disagreed with the circuit: the comment on the output nmos gave 0.5 um beside l=1u, the amplifier notes put the crossover of the loop bench's 1 Gohm paths near 1 Hz where 1 Gohm against 1.5 pF gives 106 Hz, and the layout note claimed row-end dummies that the drawing did not have.
+     - low
+     - The comment and the note were corrected, and the layout note describes the redrawn rows (E3).
+     - reading of circuit/class_ab_output.spice, doc/notes-amplifier.md and doc/layout.md against the netlist and the GDS
+     - Corrected.

@@ -152,7 +152,7 @@ The same run at codes 0 and 7 shows which band follows the Miller capacitance. C
 
 - What failed: in the first trim run at slow with the two capacitor sets, 2 of 8 mismatch samples stopped with "Transient op failed, timestep too small".
 - Cause: in track cmc reaches only set A, whose charge has no DC path, so the operating point had no level for cmc and found the outputs near a rail.
-- Fix: a pmos held just below threshold joins set A's top plate to cmref (2 to 150 Mohm over the corners), and every bench that starts awake holds set A's plates at vcmo in the operating point (bench/awake.inc). Without the second part the first track started at a rail and the first hold ended 15 to 42 mV off in common mode.
+- Fix: a pmos held just below threshold joins set A's top plate to cmref (2 to 150 Mohm over the corners), and every bench that starts awake holds set A's plates at vcmo in the operating point (bench/awake.inc). This lets the operating point converge, but it does not give the first track the hold state: in DC the CMFB capacitors are open, so the outputs still start near the upper rail (1.02 V at tt) and the first track ends 9 to 39 mV off vcmo. Every figure now starts reading one period later (doc/track-state.md).
 
 ## The loop bench sat 110 mV above vcmo at fast
 

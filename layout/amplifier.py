@@ -704,9 +704,10 @@ GAP = 400         # Activ space between the islands of a row
 # Folding stack as in circuit/folded_cascode.spice: w and l (um) and ng of each matched pair of
 # devices, and w and l of each pair of degeneration resistors, or None where there are none.
 FOLDING = {
-    "sink": (28, 1, 14), "casn": (16, 0.5, 8), "cmo": (32, 0.5, 8), "casp": (16, 0.5, 4),
-    "rsink": (7, 29), "rcmo": (4, 29),
+    "sink": (56, 1, 28), "casn": (32, 0.5, 16), "cmo": (64, 0.5, 16), "casp": (32, 0.5, 8),
+    "rsink": None, "rcmo": None,
 }
+XCMD = 16000      # width (nm) of the common-mode mirror diode xcmd
 
 
 def fc_x(side, u):
@@ -825,26 +826,33 @@ def draw_folded_cascode():
     X = fc_x
 
     # RESISTOR ROW
-    # The tail resistor sits on the centre line and each side's bars follow it outward, 1.2 um apart,
-    # up to a plain poly bar. The matched bars hang from the row's top edge, so that a change of
-    # their length moves only their bottom heads.
-    y0, y_top = 16600, 45600
-    bias = {-1: [("rbpc", "rhigh", 0.5, 27), ("rbcp", "rppd", 0.5, 29), ("rrefp", "rppd", 0.5, 29)],
-            1: [("rcmd", "rppd", 1, 29), ("rbnc", "rhigh", 0.5, 27), ("rbcn", "rppd", 0.5, 29),
-                ("rrefn", "rppd", 0.5, 29)]}
+    # The tail resistor sits on the centre line and each side's bars follow it outward, 1 um apart
+    # (0.42 um of SalBlock space and 0.2 um from it to the next poly), up to a plain poly bar. The
+    # matched bars, where the stack has any, hang from the row's top edge, so that a change of their
+    # length moves only their bottom heads. The bias bars stand on the bottom edge, where their
+    # supply ends meet the Metal4 rails; each chain is listed from its supply end, and its bars are
+    # joined head to head, top and bottom in turn, so that it ends at a top head.
+    y0, y_top, space = 16600, 45600, 1000
+    bias = {-1: [(f"rbpc_{k}", 29) for k in (1, 2, 3)] + [("rbcp", 29), ("rrefp", 29)],
+            1: [(f"rbnc_{k}", 27) for k in (1, 2, 3, 4, 5)]}
+    chains = [[f"rbpc_{k}" for k in (1, 2, 3)], [f"rbnc_{k}" for k in (5, 4, 3, 2, 1)]]
     heads = {"rtail": (FC_CX, y0 - 280, y0 + 29280)}                 # centre x, bottom and top head
     pcell(c, "rppd", X(-1, 3000), y0, w="6u", l="29u")
     for s in (-1, 1):
         u = 3000
-        pairs = [(f"{k}_{'pn'[s > 0]}", "rppd", *FOLDING[k]) for k in ("rcmo", "rsink") if FOLDING[k]]
-        for name, kind, w, l in pairs + bias[s]:
-            width, bottom = round(w * 1000), y_top - round(l * 1000) if (name, kind, w, l) in pairs else y0
-            pcell(c, kind, X(s, u + 1200) - width * (s < 0), bottom, w=f"{w}u", l=f"{l}u")
-            heads[name] = (X(s, u + 1200 + width // 2), bottom - 280, bottom + round(l * 1000) + 280)
-            u += 1200 + width
-        if u + 1700 > 25400:
-            raise ValueError(f"the resistor row runs {u + 1700 - 25400} nm into the bias devices")
-        box(c, GATPOLY, X(s, u + 1200) - 500 * (s < 0), y0, X(s, u + 1200) + 500 * (s > 0), y0 + 29000)
+        pairs = [(f"{k}_{'pn'[s > 0]}", *FOLDING[k]) for k in ("rcmo", "rsink") if FOLDING[k]]
+        for name, w, l in pairs + [(name, 0.5, l) for name, l in bias[s]]:
+            width, bottom = round(w * 1000), y_top - round(l * 1000) if name[-2:] in ("_p", "_n") else y0
+            pcell(c, "rppd", X(s, u + space) - width * (s < 0), bottom, w=f"{w}u", l=f"{l}u")
+            heads[name] = (X(s, u + space + width // 2), bottom - 280, bottom + round(l * 1000) + 280)
+            u += space + width
+        if u + space + 500 > 25400:
+            raise ValueError(f"the resistor row runs {u + space + 500 - 25400} nm into the bias devices")
+        box(c, GATPOLY, X(s, u + space) - 500 * (s < 0), y0, X(s, u + space) + 500 * (s > 0), y0 + 29000)
+    for chain in chains:
+        for k, (a, b) in enumerate(zip(chain, chain[1:])):
+            y = heads[a][2 - k % 2]
+            box(c, METAL[1], min(heads[a][0], heads[b][0]) - 230, y - 150, max(heads[a][0], heads[b][0]) + 230, y + 150)
     yb_head, yt_head = y0 - 280, y0 + 29280
 
     def clear(u, lo, hi):
@@ -852,16 +860,21 @@ def draw_folded_cascode():
         return min((v for v in range(lo, hi, 100) if all(abs(v - abs(h[0] - FC_CX)) >= 700 for h in heads.values())),
                    key=lambda v: abs(v - u))
 
-    fold_x = {s: X(s, clear(8800, 5800, 11800)) for s in (-1, 1)}
+    fold_x = {s: X(s, clear(8000, 5800, 9400)) for s in (-1, 1)}       # 0.5 um or more from the low lines at 10 um
     cmc_x, vbp_x = X(1, clear(17000, 14000, 20000)), X(-1, clear(12000, 11900, 14000))
 
     # ROWS
     # Top to bottom: folding sinks, common-mode stack, nmos cascodes, then pmos cascodes and top
-    # sources in the well.
+    # sources in the well. Sinks of more than 16 fingers fold into two rows, the lower one with the
+    # sides swapped, so that each sink has the other above and below it and the row stays as wide
+    # as the top sources.
     sink, casn, cmo, casp = (fc_fingers(k) for k in ("sink", "casn", "cmo", "casp"))
     t1 = min(h[1] for h in heads.values()) - 1820                     # substrate ties
-    rs = Row(c, "nmos", t1 - 1100 - sink[1], sink[1])
-    rc = Row(c, "nmos", rs.y - 3300, 2000)
+    folds = 2 if sink[0] > 16 else 1
+    if sink[0] % (2 * folds):
+        raise ValueError(f"{sink[0]} sink fingers do not split evenly over {folds} rows")
+    sink_rows = [Row(c, "nmos", t1 - 1100 - sink[1] - k * (1300 + sink[1]), sink[1]) for k in range(folds)]
+    rc = Row(c, "nmos", sink_rows[-1].y - 3300, 2000)
     ra = Row(c, "nmos", rc.y - 900 - casn[1], casn[1])
     t2 = ra.y - 1250
     height = min(cmo[1], casp[1])
@@ -874,8 +887,8 @@ def draw_folded_cascode():
     # CENTRE LINE
     # xcmd sits between the top-source halves, with the high-node reset and the cmd park at equal
     # distances either side, and the common-mode stack is centred on xcm.
-    count = next(n for n in range(-(-8000 // cmo[1]), 801) if 8000 % (10 * n) == 0)  # xcmd no taller than the top sources
-    xcmd = rp.place(0, 0, 8000 // count, 0.5, ["cmd"] * count, [None if i % 2 else "scmd" for i in range(count + 1)])
+    count = next(n for n in range(-(-XCMD // cmo[1]), 801) if XCMD % (10 * n) == 0)  # xcmd no taller than the top sources
+    xcmd = rp.place(0, 0, XCMD // count, 0.5, ["cmd"] * count, [None if i % 2 else "vdd" for i in range(count + 1)])
     beside = count * 440 + 150 + GAP + 405
     rst_hp = rp.place(0, -beside, 2000, 0.13, ["rst_c"], ["high_p", "high_n"])
     park_cmd = rp.place(0, beside, 1000, 0.13, ["pd_c"], [None, "vdd"])
@@ -883,7 +896,7 @@ def draw_folded_cascode():
     rst_l = ra.place(0, 605, 2000, 0.13, ["rst_t"], ["low_p", "low_n"])
     cmpd = rc.place(0, -2590, 2000, 0.13, ["pd_c", "pd_c"], ["vss", "scm", "vss"])
     cm = rc.place(0, 0, 2000, 1, ["cmc", "cmc"], ["scm", "scas", "scm"])
-    cas = rc.place(0, 2960, 2000, 0.5, ["vcas", "vcas"], ["cmd", "scas", "cmd"])
+    cas = rc.place(0, 3500, 2000, 0.5, ["vcas", "vcas"], ["cmd", "scas", "cmd"])  # vcas passes 0.6 um clear of the cmd park
 
     # MATCHED HALVES
     # The sinks and the top sources alternate by island out from the centre line, one half the
@@ -895,27 +908,30 @@ def draw_folded_cascode():
         group = rp.half(s, beside + 405 + GAP, cmo, alternate(cmo[0]), "cmd", nets["top"], nets["scmo"])
         bars["cmd", s] = fc_bar(c, group, "cmd")
         bars["vbpc", s] = fc_bar(c, rp.half(s, group[-1].end, casp, [(side, casp[0])], "vbpc", nets["high"], nets["top"]), "vbpc")
-        high_x[s] = X(s, rp.islands[-1].end + 100)
+        u = rp.islands[-1].end + 100
+        high_x[s] = X(s, u if abs(u - 26000) >= 600 else 26600)       # clear of the vbpc line at 26 um
         park = ra.place(s, 1010 + GAP, 1000, 0.13, ["pd_t"], [f"low_{side}", None])
         fc_ext(c, park, max(0, s), t2 + 200)                          # vss
         bars["pd_t", s] = fc_bar(c, [park], "pd_t")
         bars["vbnc", s] = fc_bar(c, ra.half(s, park.end, casn, [(side, casn[0])], "vbnc", nets["low"], nets["fold"]), "vbnc")
-        bars["vbn", s] = fc_bar(c, rs.half(s, GAP // 2, sink, alternate(sink[0]), "vbn", nets["fold"], nets["ssink"]), "vbn")
+        for k, row in enumerate(sink_rows):
+            group = row.half(s, GAP // 2, sink, alternate(sink[0] // folds, k), "vbn", nets["fold"], nets["ssink"])
+            bars["vbn", s, k] = fc_bar(c, group, "vbn")
 
-    def alternate(count):
-        return [("pn"[k % 2], 2 - (k in (0, count // 2))) for k in range(count // 2 + 1)]
+    def alternate(count, swap=0):
+        return [("pn"[(k + swap) % 2], 2 - (k in (0, count // 2))) for k in range(count // 2 + 1)]
 
     for s in (-1, 1):
         half(s)
 
     # WELL AND TIES
-    edge = {row: (min(m.act.left for m in row.islands), max(m.act.right for m in row.islands)) for row in (rp, ra, rs)}
+    edge = {row: (min(m.act.left for m in row.islands), max(m.act.right for m in row.islands)) for row in (rp, ra, sink_rows[0])}
     box(c, NWELL, edge[rp][0] - 1000, bottom, edge[rp][1] + 1000, t2 - 600)
     fc_psd(c, rp.islands)
     tap(c, edge[rp][0] - 500, t3, edge[rp][1] + 500, t3 + 400, well=True)
     box(c, METAL[1], X(-1, 45000), t3 + 20, edge[rp][0], t3 + 380)
     via(c, X(-1, 45000), t3 + 200, 1, 3)
-    for y, row in ((t1, rs), (t2, ra)):
+    for y, row in ((t1, sink_rows[0]), (t2, ra)):
         tap(c, edge[row][0] - 500, y, X(1, 45000), y + 400)
         via(c, X(1, 45000), y + 200, 1, 3)
 
@@ -924,21 +940,21 @@ def draw_folded_cascode():
         return {f"{name}_{'pn'[s > 0]}": xs[s] for s in (-1, 1)}
 
     low_x, cmd_x = {s: X(s, 10000) for s in (-1, 1)}, cas.x(2)
-    yp = rp.straps(reach={"vdd": X(-1, 45000), "scmd": heads["rcmd"][0], **sided("high", high_x)})
+    yp = rp.straps(reach={"vdd": X(-1, 45000), **sided("high", high_x)})
     ya = ra.straps(first=("low",), reach={**sided("high", high_x), **sided("low", low_x), **sided("fold", fold_x)})
     yc = rc.straps(reach={"vss": X(1, 45000)})
-    ys = rs.straps(reach={"vss": X(1, 45000), **sided("fold", fold_x)})
-    risers = [(X(-1, 45000), yp, "vdd", None), (X(1, 45000), yc, "vss", None), (X(1, 45000), ys, "vss", None),
-              (cmd_x, yc, "cmd", None)]
+    yss = [row.straps(reach={"vss": X(1, 45000), **sided("fold", fold_x)}) for row in sink_rows]
+    risers = [(X(-1, 45000), yp, "vdd", None), (X(1, 45000), yc, "vss", None), (cmd_x, yc, "cmd", None)]
+    risers += [(X(1, 45000), ys, "vss", None) for ys in yss]
     for s in (-1, 1):
         side = "pn"[s > 0]
         risers += [(high_x[s], yp, f"high_{side}", None), (high_x[s], ya, f"high_{side}", bottom),
-                   (low_x[s], ya, f"low_{side}", bottom), (fold_x[s], ys, f"fold_{side}", None),
-                   (fold_x[s], ya, f"fold_{side}", None)]
-    for name, row, net in (("rcmo_p", yp, "scmo_p"), ("rcmo_n", yp, "scmo_n"), ("rcmd", yp, "scmd"),
-                           ("rsink_p", ys, "ssink_p"), ("rsink_n", ys, "ssink_n")):
+                   (low_x[s], ya, f"low_{side}", bottom), (fold_x[s], ya, f"fold_{side}", None)]
+        risers += [(fold_x[s], ys, f"fold_{side}", None) for ys in yss]
+    for name, rows, net in (("rcmo_p", [yp], "scmo_p"), ("rcmo_n", [yp], "scmo_n"),
+                            ("rsink_p", yss, "ssink_p"), ("rsink_n", yss, "ssink_n")):
         if name in heads:
-            risers.append((heads[name][0], row, net, heads[name][1]))
+            risers += [(heads[name][0], row, net, heads[name][1]) for row in rows]
             via(c, heads[name][0], heads[name][1], 1, 3)
     for x, row, net, to in risers:
         if net in row:
@@ -971,7 +987,8 @@ def draw_folded_cascode():
     vwire(c, 3, cmd_x, line.center().y, yc["cmd"])
     bus("vbpc", [bars["vbpc", s] for s in (-1, 1)], X(-1, 26000), inner=True)
     bus("vbnc", [bars["vbnc", s] for s in (-1, 1)], X(1, 27000), inner=False)
-    bus("vbn", [bars["vbn", s] for s in (-1, 1)], X(1, 26000), inner=True)
+    for k in range(folds):
+        bus("vbn", [bars["vbn", s, k] for s in (-1, 1)], X(1, 26000), inner=True)
     bus("pd_t", [bars["pd_t", s] for s in (-1, 1)], X(-1, 41600))
     bus("rst_c", [fc_bar(c, [rst_hp], "rst_c", "bottom")], X(-1, 43400))
     bus("rst_t", [fc_bar(c, [rst_hn, rst_l], "rst_t", "bottom")], X(-1, 42500))
@@ -986,11 +1003,11 @@ def draw_folded_cascode():
 
     # RESISTOR HEADS
     # The tail and bias resistors meet the supplies at their bottom heads, the matched ones at the top.
-    for k in ("rtail", "rbpc", "rbcp", "rrefp", "rbnc", "rbcn", "rrefn"):
+    for k in ("rtail", "rbcp", "rrefp", *(chain[0] for chain in chains)):
         via(c, heads[k][0] - 1500 * (k == "rtail"), yb_head, 1, 4)
     hwire(c, 4, X(-1, 45000), heads["rtail"][0] - 1500, yb_head)      # vdd
-    hwire(c, 4, heads["rbnc"][0], X(1, 45000), yb_head)               # vss
-    for s, y, names in ((-1, 46600, ("rcmo_p", "rcmo_n", "rcmd")), (1, 47400, ("rsink_p", "rsink_n"))):
+    hwire(c, 4, heads["rbnc_5"][0], X(1, 45000), yb_head)             # vss
+    for s, y, names in ((-1, 46600, ("rcmo_p", "rcmo_n")), (1, 47400, ("rsink_p", "rsink_n"))):
         via(c, X(s, 45000), yb_head, 3, 4)
         xs = [heads[k][0] for k in names if k in heads]
         for x in xs:
@@ -1000,14 +1017,16 @@ def draw_folded_cascode():
         if xs:
             via(c, X(s, 45000), y, 3, 4)
             hwire(c, 4, min(xs + [X(s, 45000)]), max(xs + [X(s, 45000)]), y)
+    hwire(c, 4, X(-1, 45000), X(1, 11100) + 190, 46600)              # vdd to the tail's well ties
+    via(c, X(-1, 45000), 46600, 3, 4)
 
     # bias resistor heads to their devices, nested so that the Metal2 routes never cross
-    routes = {k: (heads[k][0], heads[k][2], y) for names in (("rbpc", "rbcp", "rrefp"), ("rbnc", "rbcn", "rrefn"))
+    routes = {k: (heads[k][0], heads[k][2], y) for names in (("rbpc_3", "rbcp", "rrefp"), ("rbnc_1",))
               for k, y in zip(names, (43000, 43600, 44200))}
 
     # LEFT BIAS: PMOS REFERENCE AND CASCODE GATE SOURCES
     s = -1
-    bpc = fc_mos(c, "pmos", s, 27000, 40000, 2, 0.5)
+    bpc = fc_mos(c, "pmos", s, 27000, 40000, 4, 0.5, 2)                 # drains outside, source in the middle
     park_bpc = fc_mos(c, "pmos", s, 27000, 36500, 1, 0.13)
     bcp = fc_mos(c, "pmos", s, 30000, 36000, 4, 1)
     bcp_pd = mos(c, "pmos", bcp.act.left, 41000, 1, 0.35)
@@ -1041,15 +1060,15 @@ def draw_folded_cascode():
     hwire(c, 4, bcp.x(1), X(1, 27000), 39200)
 
     # cascode gate diode and its park
-    fc_route(c, *routes["rbpc"], bpc.x(1), 41500)
+    fc_route(c, *routes["rbpc_3"], bpc.x(1), 41500)
     strip_via(c, bpc, 1, 41500)
     bar = gate_bar(c, bpc, "bottom")
-    fc_ext(c, bpc, 0, bar.bottom)
+    for i in (0, 2):
+        fc_ext(c, bpc, i, bar.bottom)
     box(c, METAL[1], bpc.strips[0].left, bar.bottom, X(s, 26000) - 155, bar.top)
     via(c, X(s, 26000), bar.center().y, 1, 3)                         # vbpc
     vwire(c, 3, X(s, 26000), low["vbpc"], bar.center().y)
     via(c, X(s, 26000), 38500, 3, 4)
-    hwire(c, 4, X(s, 26000), X(1, 32020), 38500)
     strip_via(c, park_bpc, 1, 37250)
     hwire(c, 2, park_bpc.x(1) - 150, X(s, 26000), 37250)
     via(c, X(s, 26000), 37250, 2, 3)
@@ -1057,30 +1076,37 @@ def draw_folded_cascode():
         bar = gate_bar(c, p)
         via(c, p.x(0) + 255, bar.center().y, 1, 4)                    # pd_c
         strip_via(c, p, 0, 36650)
-    hwire(c, 4, X(s, 40700), X(1, 32275), 37840)
     via(c, X(s, 40700), 37840, 3, 4)
     hwire(c, 2, X(s, 38400) - 150, park_bpc.x(0) + 150, 36650)        # vdd
     box(c, VIA[1], X(s, 38400) - 95, 36555, X(s, 38400) + 95, 36745)
 
     # RIGHT BIAS: NMOS REFERENCE AND CASCODE GATE SINKS
     s = 1
-    bnc = fc_mos(c, "nmos", s, 28000, 40000, 2, 0.5)
-    bcn = fc_mos(c, "nmos", s, 31000, 40000, 2, 1)
+    # Each device of two fingers has its lone terminal on the middle strip: the source of xbnc
+    # (from the resistor chain), the drain of xbcn_snk (down to its sleep switch), the source of
+    # xrefn (vss) and the drain of xrefn_cas (vbn).
+    bnc = fc_mos(c, "nmos", s, 27600, 40000, 4, 0.5, 2)
+    bcn = fc_mos(c, "nmos", s, 30100, 40000, 4, 1, 2)
     bcn_pd = mos(c, "nmos", bcn.act.left + 870, 38180, 1, 0.13)
-    refn = fc_mos(c, "nmos", s, 34000, 40000, 2, 1)
-    refn_cas = mos(c, "nmos", refn.act.left, 37000, 2, 0.5)
+    refn = fc_mos(c, "nmos", s, 33600, 40000, 4, 1, 2)
+    refn_cas = mos(c, "nmos", refn.act.left, 37000, 4, 0.5, 2)
     park_bnc = fc_mos(c, "nmos", s, 37000, 36000, 1, 0.13)
     park_bn = fc_mos(c, "nmos", s, 37000, 38500, 1, 0.13)
     tap(c, X(s, 38800), 35500, X(s, 39200), 42500)
     box(c, METAL[1], X(s, 39000), 35520, X(s, 45000), 35900)
     via(c, X(s, 45000), 35710, 1, 3)
 
-    for dev, k, i in ((bnc, "rbnc", 0), (bcn, "rbcn", 0), (refn, "rrefn", 1)):
-        fc_route(c, *routes[k], dev.x(i), 41500)
-        strip_via(c, dev, i, 41500)
+    fc_route(c, *routes["rbnc_1"], bnc.x(1), 41500)
+    strip_via(c, bnc, 1, 41500)
+    xs = [strip_via(c, bcn, i, 41100) for i in (0, 2)] + [strip_via(c, refn, 1, 41100)]
+    hwire(c, 2, min(xs) - 150, X(s, 39000) + 150, 41100)              # vss to the tie
+    box(c, VIA[1], X(s, 39000) - 95, 41005, X(s, 39000) + 95, 41195)
+    strap(c, refn, (0, 2), 40400)                                     # frefn
+    strap(c, refn_cas, (0, 2), 37400)
     bar = gate_bar(c, bnc, "bottom")                                  # vbnc diode
-    fc_ext(c, bnc, 1, bar.bottom)
-    box(c, METAL[1], X(s, 27000) - 155, bar.bottom, bnc.strips[1].right, bar.top)
+    for i in (0, 2):
+        fc_ext(c, bnc, i, bar.bottom)
+    box(c, METAL[1], X(s, 27000) - 155, bar.bottom, bnc.strips[2].right, bar.top)
     via(c, X(s, 27000), bar.center().y, 1, 3)
     vwire(c, 3, X(s, 27000), low["vbnc"], bar.center().y)
     for y in (low["vbnc"], 36660, 39200):
@@ -1090,8 +1116,10 @@ def draw_folded_cascode():
     bar = gate_bar(c, bcn)
     via(c, bcn.act.left + 1000, bar.center().y, 1, 4)                 # vbn
     via(c, bcn_pd.x(0), 38500, 1, 4)                                  # vbpc
+    hwire(c, 4, X(-1, 26000), bcn_pd.x(0), 38500)
     bar = gate_bar(c, bcn_pd, "bottom")
     via(c, bcn_pd.x(0) + 255, bar.center().y, 1, 4)                   # pd_c
+    hwire(c, 4, X(-1, 40700), bcn_pd.x(0) + 255, bar.center().y)
     box(c, METAL[1], refn.strips[0].left, refn_cas.act.top, refn.strips[0].right, refn.act.bottom)
     bar = gate_bar(c, refn)
     via(c, refn.act.left + 900, bar.center().y, 1, 4)                 # vbn

@@ -14,7 +14,7 @@ SCRIPT = ROOT / "layout" / "amplifier.py"
 FAULTS = ROOT / "tests" / "faults"
 TOLERANCE = 0.005                                    # um, half the 10 nm grid of a centre
 
-Finger = namedtuple("Finger", "kind x s g d island")
+Finger = namedtuple("Finger", "kind x s g d island y")
 
 
 def build(script, block, folder):
@@ -82,7 +82,7 @@ class Extracted:
             point = db.Point(round(where.x * 1000), round(where.y * 1000))
             island = next(k for k, polygon in enumerate(islands) if polygon.inside(point))
             nets = {t.name: self.name(device.net_for_terminal(t.id())) for t in device.device_class().terminal_definitions()}
-            self.fingers.append(Finger(device.device_class().name, where.x, nets["S"], nets["G"], nets["D"], island))
+            self.fingers.append(Finger(device.device_class().name, where.x, nets["S"], nets["G"], nets["D"], island, where.y))
 
     @staticmethod
     def name(net):
@@ -126,6 +126,22 @@ def row_problems(fingers, label):
         found.append(f"centroids {centroid(a) - centroid(b):+.3f} um apart in {names}")
     if names != names[::-1]:
         found.append(f"the row {names} is not its own mirror image")
+    return found
+
+
+def stack_problems(fingers, label):
+    """Placement faults of a matched pair drawn in one or more rows, top row first: each row as
+    row_problems has it (so each row holds as many fingers of one device as of the other, and the
+    rows share one centroid), and each lower row the row above it with the sides swapped."""
+    rows = {}
+    for f in fingers:
+        rows.setdefault(round(f.y, 3), []).append(f)
+    rows = [sorted(r, key=lambda f: f.x) for _, r in sorted(rows.items(), reverse=True)]
+    found = [p for r in rows for p in row_problems(r, label)]
+    names = ["".join(map(label, r)) for r in rows]
+    swapped = str.maketrans("ab", "ba")
+    found += [f"row {k + 2} reads {lower}, not row {k + 1} ({upper}) with the sides swapped"
+              for k, (upper, lower) in enumerate(zip(names, names[1:])) if lower != upper.translate(swapped)]
     return found
 
 
@@ -201,7 +217,13 @@ def top_source_row(extracted):
 @pytest.mark.parametrize("find", [sink_row, top_source_row], ids=["sinks", "top_sources"])
 def test_matched_row(first_stage, find):
     fingers, label = find(first_stage)
-    assert row_problems(fingers, label) == []
+    assert stack_problems(fingers, label) == []
+
+
+def test_sinks_fold_into_two_rows(first_stage):
+    fingers, label = sink_row(first_stage)
+    heights = sorted({round(f.y, 3) for f in fingers})
+    assert len(heights) == 2, f"the sinks lie in rows at {heights} um"
 
 
 def test_pair_wired_abab_fails(first_stage):
@@ -213,10 +235,11 @@ def test_pair_wired_abab_fails(first_stage):
 
 
 @pytest.mark.parametrize("folding", [
+    '"sink": (48, 1, 24), "casn": (32, 0.5, 16), "cmo": (64, 0.5, 16), "casp": (32, 0.5, 8), "rsink": None, "rcmo": None',
     '"sink": (28, 1, 14), "casn": (16, 0.5, 8), "cmo": (32, 0.5, 8), "casp": (16, 0.5, 4), "rsink": None, "rcmo": None',
     '"sink": (32, 1, 16), "casn": (20, 0.5, 10), "cmo": (40, 0.5, 10), "casp": (24, 0.5, 6), "rsink": (6, 25), "rcmo": (4, 29)',
     '"sink": (30, 1, 15), "casn": (16, 0.5, 8), "cmo": (36, 0.5, 9), "casp": (16, 0.5, 4), "rsink": (7, 29), "rcmo": (4, 29)',
-], ids=["no_resistors", "wider", "odd_ng"])
+], ids=["two_rows", "no_resistors", "wider", "odd_ng"])
 def test_resized_stack_keeps_its_placement(tmp_path, folding):
     copy = tmp_path / "amplifier.py"
     text, count = re.subn(r"^FOLDING = \{.*?^\}", "FOLDING = {" + folding + "}", SCRIPT.read_text(), flags=re.S | re.M)
@@ -224,7 +247,7 @@ def test_resized_stack_keeps_its_placement(tmp_path, folding):
     copy.write_text(text)
     extracted = Extracted(build(copy, "folded_cascode", tmp_path), "folded_cascode")
     for find in (sink_row, top_source_row):
-        assert row_problems(*find(extracted)) == []
+        assert stack_problems(*find(extracted)) == []
     assert "".join(map(pair_label, pair_row(extracted))) == "DabbaD"
 
 
@@ -307,6 +330,7 @@ def test_trim_units(trim_bank):
 @pytest.mark.parametrize("patch, block, problems", [
     ("trim_unit_swapped.patch", "miller_trim", trim_problems),
     ("trim_unit_crossed.patch", "miller_trim", trim_problems),
+    ("sink_rows_unswapped.patch", "folded_cascode", lambda e: stack_problems(*sink_row(e))),
 ])
 def test_planted_slip_is_caught(tmp_path, patch, block, problems):
     copy = tmp_path / "layout" / "amplifier.py"

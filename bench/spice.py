@@ -27,7 +27,12 @@ def spiceinit(folder):
     if not match:
         raise BenchError("no kit model path in the signoff header")
     osdi = Path(match.group(1)) / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"setcs sourcepath = ( $sourcepath {ROOT} )"]
+    # The operating point of a run that begins awake has the common-mode loop open (its capacitors
+    # carry no DC), and on the extracted amplifier Newton, gmin and source stepping all fail on it.
+    # ngspice then finds it by a transient from rest; its default 100 ns step failed at one trim code
+    # at slow, so the transient takes 10 ns steps over the same 10 us.
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"setcs sourcepath = ( $sourcepath {ROOT} )",
+             "optran 1 1 1 10n 10u 0"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -94,6 +94,10 @@ At 5 ns the mid-hold captures move across LSB boundaries, so the procedure's inp
 
 The largest change is 0.00035 % of gain error at fast and 0.0024 mV of function error, against limits of 0.15 % and 1.5 mV; no row changes its verdict. With up to 30 runs sharing the eight cores, the slow wake-up bench took 504 s and the slow trim bench with its eight samples 365 s.
 
+## Operating point of the runs that begin awake
+
+The command benches (trim and wake-up) start their runs awake, with the common-mode loop open in DC, since its capacitors carry no DC current (bench/awake.inc). On the extracted amplifier of commit a7e389a, ngspice finds that operating point by none of its Newton methods: the first iteration, gmin stepping and source stepping fail at every code, and the operating point comes from its fourth method, a transient from rest (the "transient op"). With the default 100 ns step of that transient the reference run of code 2 at slow failed with "Transient op failed, timestep too small", so the wake-up bench stopped and the wakeup row was not measured in `signoff run signoff/sample_hold.toml` on that commit. The same deck cut to 5 ns of transient fails as it is and passes at all eight codes with the transient taking 10 ns steps over the same 10 us, with or without the Newton methods before it; raising the iteration limit alone (itl1 = 1000) still fails at code 2, and gmin stepping in 20 steps fails at code 0. bench/spice.py now writes `optran 1 1 1 10n 10u 0` into the .spiceinit of every command-bench run, which keeps the order of the methods and only shortens the step of the last. It changes no circuit. The first period of every run is read by nothing (FIRST_PERIOD in measure/clock.py), so the start state that the transient finds does not reach a figure.
+
 ## CPU time
 
 signoff runs the benches of a configuration in parallel, up to eight ngspice runs at a time, each on one thread. Every transient saves only the nodes that its bench reads.

@@ -13,9 +13,11 @@ The configuration is bench/devices/crossings.toml. It includes the locked limits
 
     signoff sim bench/devices/crossings.toml BENCH --corner NAME --samples 0
 
-with BENCH the name in the table heading. The tt column is the same command at tt, for comparison. The trim bench took 790 to 850 s a crossing and the function bench about 130 s. Every other bench took under 45 s.
+with BENCH the name in the table heading. The tt column is the same command at tt, for comparison.
 
-No block stops working at any crossing. Every row is met except drive_reset, which the class-AB output stage misses at ss_bcs (10.75 mV) and ff_wcs (10.89 mV) against 10 mV (see Misses).
+The tables of the amplifier operating point, the whole circuit and the output-stage current were rerun on the circuit of commit 8017545 (the folding stack of 06348c1 with the cascode-bias resistors of 0faf8d4), from run folders that hold the probe names of Misses. The trim bench took 69 to 87 s a crossing, cmloop 67 to 91 s, and every other bench 29 to 52 s. The tables of bias start-up, flip-around network, phase drivers and CMFB are from commit 2dfdd5a and were not rerun. The bias, switch, CMFB and driver netlists have not changed since, but the load of the start-up deck changed at commit 59bb4d0.
+
+No block stops working at any crossing. Every row is met except drive_reset, which the class-AB output stage misses at ss_bcs (10.82 mV against 10 mV, see Misses). The held common mode at ss_bcs uses 96 % of its own 10 mV row.
 
 ## Bias start-up (startup)
 
@@ -86,57 +88,59 @@ The amplifier in the hold network at code 4, output differential zero. a01 is th
 
 | Figure | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| gm1_us, gm2_us | 158, 922 | 155, 914 | 167, 948 | 177, 932 | 143, 874 |
-| a01 | -131 | -181 | -30 | -124 | -40 |
-| a02, a2_at_edge | -43.5, -36.2 | -46.3, -40.2 | -38.7, -24.1 | -42.6, -33.1 | -45.4, -38.9 |
-| vfold, vlow, vhigh (V) | 0.171, 0.351, 0.780 | 0.201, 0.404, 0.839 | 0.142, 0.297, 0.739 | 0.152, 0.410, 0.592 | 0.182, 0.282, 0.992 |
-| high_offset_mv, low_offset_mv | -3.09, 1.51 | -2.27, 0.37 | -4.12, 4.00 | 3.19, -9.70 | -8.91, 10.82 |
-| ifp_ua, ifn_ua (floating pair) | 7.43, 8.21 | 6.62, 7.26 | 9.45, 10.28 | 8.77, 9.62 | 6.81, 8.03 |
+| gm1_us, gm2_us | 159, 912 | 156, 904 | 167, 930 | 177, 922 | 143, 856 |
+| a01 | -86 | -106 | -53 | -94 | -54 |
+| a02, a2_at_edge | -43.7, -36.4 | -46.5, -40.4 | -39.0, -24.5 | -42.8, -33.2 | -45.8, -39.2 |
+| vfold, vlow, vhigh (V) | 0.137, 0.350, 0.781 | 0.133, 0.403, 0.839 | 0.155, 0.294, 0.741 | 0.136, 0.409, 0.593 | 0.149, 0.280, 0.993 |
+| high_offset_mv, low_offset_mv | -2.38, 0.30 | -1.66, -0.71 | -2.57, 1.44 | 3.82, -10.81 | -7.33, 8.22 |
+| ifp_ua, ifn_ua (floating pair) | 7.55, 8.41 | 6.72, 7.44 | 9.73, 10.72 | 8.90, 9.85 | 7.03, 8.41 |
 
-At both ff crossings the first-stage gain falls to 30 to 40, against 131 at tt. The folding node sits at 0.14 V at ff_hot_low and 0.18 V at ff_wcs, and the nmos cascode above it has only 0.16 V and 0.10 V from drain to source. This low first-stage gain sets the gain error at ff_hot_low below.
+The first-stage gain at the ff crossings is 53 and 54, against 86 at tt, and it no longer collapses there (30 and 40 with the degenerated stack before). The folding node sits at 0.13 to 0.16 V at every crossing, because the cascode gate now follows vdss in rppd. doc/sizing.md gives each device's margin over vdss at these crossings.
 
 ## Whole circuit (quiescent, gain, trim)
 
 | Figure | Row | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| quiescent.output_cm_mv | held_common_mode, at most 10 mV | 2.14 | 2.10 | 3.11 | 6.16 | 0.83 |
-| quiescent.vcmo_track_ua | vcmo_track_current, at most 1 uA | 0.0016 | 0.0014 | 0.0014 | 0.0009 | 0.0021 |
+| quiescent.output_cm_mv | held_common_mode, at most 10 mV | 4.86 | 5.21 | 5.71 | 9.57 | 2.49 |
+| quiescent.vcmo_track_ua | vcmo_track_current, at most 1 uA | 0.0020 | 0.0019 | 0.0018 | 0.0015 | 0.0027 |
 | quiescent.vcmi_track_ua | vcmi_track_current, at most 1 uA | 0.0051 | 0.0059 | 0.0046 | 0.0041 | 0.0068 |
-| quiescent.vhref_change_mv | vhref_track_hold, at most 10 mV | 0.110 | 0.075 | 0.225 | 0.166 | 0.092 |
-| quiescent.vlref_change_mv | vlref_track_hold, at most 10 mV | 0.003 | 0.004 | 0.005 | 0.005 | 0.006 |
-| gain.error_pct, worst of 8 codes | gain_error, at most 0.15 % | 0.0210 | 0.0150 | 0.1015 | 0.0220 | 0.0620 |
-| trim.code | | | 4 | 4 | 4 | 4 |
-| trim.settling_mv | settling, at most 0.4 mV | | 0.0020 | 0.0029 | 0.0006 | 0.0013 |
-| trim.settling_untrimmed_mv | settling_untrimmed (stretch), at most 0.4 mV | | 0.0020 | 0.0029 | 0.0006 | 0.0013 |
-| trim.phase_margin_deg | phase_margin, at least 50 deg | | 61.16 | 58.18 | 55.85 | 61.68 |
-| trim.unity_gain_mhz | | | 17.9 | 20.2 | 23.8 | 16.2 |
-| trim.after_p2_mv | | | 5.48 | 7.24 | 5.42 | 7.57 |
+| quiescent.vhref_change_mv | vhref_track_hold, at most 10 mV | 0.113 | 0.077 | 0.222 | 0.167 | 0.095 |
+| quiescent.vlref_change_mv | vlref_track_hold, at most 10 mV | 0.001 | 0.001 | 0.001 | 0.000 | 0.004 |
+| gain.error_pct, worst of 8 codes | gain_error, at most 0.15 % | 0.0306 | 0.0239 | 0.0595 | 0.0289 | 0.0460 |
+| cmloop.phase_margin_deg, worst code (0) | cm_phase_margin, at least 50 deg | 64.17 | 66.30 | 61.81 | 53.88 | 68.55 |
+| cmloop.track_phase_margin_deg, worst code (0) | cm_track_phase_margin, at least 50 deg | 65.87 | 68.14 | 63.70 | 55.12 | 70.45 |
+| trim.code | | 4 | 4 | 4 | 4 | 4 |
+| trim.settling_mv | settling, at most 0.4 mV | 0.0022 | 0.0025 | 0.0003 | 0.0006 | 0.0017 |
+| trim.settling_untrimmed_mv | settling_untrimmed (stretch), at most 0.4 mV | 0.0022 | 0.0025 | 0.0003 | 0.0006 | 0.0017 |
+| trim.phase_margin_deg | phase_margin, at least 50 deg | 59.50 | 61.70 | 55.89 | 56.11 | 62.23 |
+| trim.unity_gain_mhz | | 19.3 | 17.5 | 21.7 | 23.6 | 15.9 |
+| trim.after_p2_mv | | 6.25 | 5.50 | 7.30 | 5.46 | 7.56 |
 
-Every row here is met. The gain error at ff_hot_low uses two thirds of its limit, and most of it is the finite loop gain of the amplifier_op table (a01 a02 of about 1170, so 1/(a01 a02) is 0.086 %). The held common mode at ss_bcs uses 62 % of its limit. The trim procedure chose code 4 at every crossing, and the least phase margin, 55.85 deg, is at ss_bcs, where the ss devices meet the smaller bcs Miller capacitors. The trim bench was not run at tt for this note.
+Every row here is met. The gain error at ff_hot_low fell from 0.1015 to 0.0595 %, because the first-stage gain there rose from 30 to 53. The held common mode rose at every condition (2.14 to 4.86 mV at tt, 6.16 to 9.57 mV at ss_bcs), and at ss_bcs it uses 96 % of its row. No run here finds its cause: the sizes of the folding stack and its bias changed in the same step. The common-mode loop margin is least at ss_bcs and code 0 (53.9 deg in hold, 55.1 in track). The trim procedure chose code 4 at every condition, and the least phase margin, 55.9 deg, is at ff_hot_low.
 
 ## Output-stage quiescent current
 
-The quiescent current of one output device, from the hold operating point of amplifier_op (iq_ua, the output nmos) and from the end of the last track of the quiescent bench (iq_ua, the output pmos). The quiescent bench gives 27.2 uA at tt.
+The quiescent current of one output device, from the hold operating point of amplifier_op (iq_ua, the output nmos) and from the end of the last track of the quiescent bench (iq_ua, the output pmos). The quiescent bench gives 26.7 uA at tt.
 
-| Crossing | amplifier_op iq_ua | quiescent iq_ua | Against 27.2 uA |
-|---|---|---|---|
-| ss_cold_high | 23.92 | 23.92 | -12 % |
-| ff_hot_low | 34.51 | 34.52 | +27 % |
-| ss_bcs | 24.88 | 24.88 | -9 % |
-| ff_wcs | 30.57 | 30.56 | +12 % |
+| Crossing | amplifier_op iq_ua | Against 26.7 uA |
+|---|---|---|
+| ss_cold_high | 23.56 | -12 % |
+| ff_hot_low | 33.60 | +26 % |
+| ss_bcs | 24.50 | -8 % |
+| ff_wcs | 29.71 | +11 % |
 
-The two benches agree to 0.01 uA, as they must when the track state is the quiescent state of hold.
+The quiescent bench no longer prints iq_ua (its device name is renumbered in the extracted netlist), so the current is taken from amplifier_op alone, which gives 26.74 uA at tt.
 
 ## Misses
 
-- When these runs were made, the function deck and its post script still read the replica voltages under their names before the track-state change and stopped at every corner. They were run from a copy with only those two probes moved to xdut.xamp.xoutput, on a copy of bench/devices/crossings.toml in the run folder with the same corners (`signoff sim`, `--samples 0`). The committed deck now carries the same two probes, so the copy's figures below are those of the committed bench.
-- drive_reset misses at ss_bcs and ff_wcs. At ff_wcs the low drive nodes sit 10.9 mV above vlref and the high drive nodes 8.8 mV below vhref at the end of every track, so the miss is a static offset of the floating class-AB pair against its replica and not a node left floating. amplifier_op, which is committed, shows the same offsets in the hold operating point (low_offset_mv of -9.70 at ss_bcs and 10.82 at ff_wcs).
+- The function and quiescent decks read the replica voltages under the names that the extracted amplifier gives them (xoutput_vhref, xoutput_vlref). On the schematic these nets are xoutput.vhref and xoutput.vlref, so these runs used copies of the two decks and their post scripts with only those probes renamed, in the run folders. The committed decks are unchanged.
+- drive_reset misses at ss_bcs, with the low drive nodes 10.8 mV below vlref at the end of every track. It is a static offset of the floating class-AB pair against its replica, not a node left floating: amplifier_op shows the same offset in the hold operating point (low_offset_mv of -10.81). ff_wcs, which missed with 10.89 mV before, now gives 8.28 mV.
 
-| Figure (corrected copy of function) | Row | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
+| Figure (function, probes renamed) | Row | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| error_mv | function, at most 1.5 mV | 0.152 | 0.108 | 0.728 | 0.159 | 0.457 |
-| before_capture_mv | capture_steady, at most 0.1 mV | 0.0001 | 0 | 0 | 0 | 0 |
-| drive_reset_mv | drive_reset, at most 10 mV | 3.56 | 2.76 | 4.85 | 10.75, missed | 10.89, missed |
-| after_p2_mv | | 5.42 | 4.76 | 6.36 | 4.55 | 6.68 |
+| error_mv | function, at most 1.5 mV | 0.220 | 0.172 | 0.431 | 0.208 | 0.340 |
+| before_capture_mv | capture_steady, at most 0.1 mV | 0.0001 | 0 | 0 | 0.0001 | 0 |
+| drive_reset_mv | drive_reset, at most 10 mV | 2.40 | 1.67 | 2.56 | 10.82, missed | 8.28 |
+| after_p2_mv | | 5.42 | 4.76 | 6.42 | 4.57 | 6.72 |
 
-The circuit was not changed for this note, so both misses stand. They are the same offset that misses the row at fast, and they are listed with it on signoff/pending.
+The miss at ss_bcs stands, and it is listed on signoff/pending with the drive_reset row.

@@ -72,7 +72,7 @@ The threshold and off current against length come from bench/devices/vth.cir at 
 
 ## Headroom of the signal path
 
-bench/devices/amplifier_op.cir prints, for every device of the folding stack, the floating pairs and the output devices, |VDS| less the model's vdss (the PSP saturation voltage), worst of the differential output at 0, +0.7 and -0.7 V. The table gives the p side. The n side agrees within 0.1 mV, because the worst of +-0.7 V is symmetric. Figures are from the schematic at commit 06348c1, run with
+bench/devices/amplifier_op.cir prints, for every device of the folding stack, the floating pairs and the output devices, |VDS| less the model's vdss (the PSP saturation voltage), worst of the differential output at 0, +0.7 and -0.7 V. The table gives the p side. The n side agrees within 0.1 mV, because the worst of +-0.7 V is symmetric. Figures are from the schematic at commit 0faf8d4 (the cascode-bias resistors as rppd bars; the circuit is the same at a7e389a), run with
 
     signoff sim bench/devices/devices.toml amplifier_op --corner CORNER --schematic
     signoff sim bench/devices/crossings.toml amplifier_op --corner CROSSING --schematic
@@ -80,21 +80,21 @@ bench/devices/amplifier_op.cir prints, for every device of the folding stack, th
 | Margin (mV) | tt | slow | fast | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
 | tail xtail | 237 | 85 | 378 | 323 | 140 | 54 | 416 |
-| input pair xinp | 488 | 560 | 377 | 557 | 380 | 562 | 374 |
-| top source xcmo_p | 24 | 17 | 26 | 43 | 3 | 16 | 26 |
-| pmos cascode xcasp_p | 138 | 224 | 10 | 204 | 28 | 227 | 4 |
-| folding sink xsink_p | 14 | 17 | 13 | 22 | 8 | 21 | 6 |
-| nmos cascode xcasn_p | 89 | 155 | -6 | 159 | -10 | 160 | -14 |
+| input pair xinp | 488 | 560 | 376 | 556 | 379 | 561 | 374 |
+| top source xcmo_p | 21 | 14 | 21 | 39 | -1 | 12 | 22 |
+| pmos cascode xcasp_p | 141 | 227 | 14 | 208 | 32 | 231 | 8 |
+| folding sink xsink_p | 14 | 17 | 13 | 22 | 8 | 22 | 6 |
+| nmos cascode xcasn_p | 89 | 155 | -7 | 159 | -10 | 159 | -15 |
 | floating pmos xfp_p | 309 | 96 | 532 | 326 | 301 | 67 | 574 |
 | floating nmos xfn_p | 297 | 83 | 517 | 315 | 284 | 50 | 561 |
-| output pmos xop_p, +-0.7 V | 107 | 61 | 138 | 182 | 15 | 55 | 144 |
-| output nmos xon_p, +-0.7 V | 103 | 66 | 125 | 180 | 11 | 61 | 135 |
+| output pmos xop_p, +-0.7 V | 107 | 61 | 137 | 182 | 14 | 55 | 144 |
+| output nmos xon_p, +-0.7 V | 103 | 66 | 125 | 180 | 12 | 61 | 135 |
 | low node (V) | 0.350 | 0.395 | 0.301 | 0.403 | 0.294 | 0.409 | 0.280 |
-| high node (V) | 0.781 | 0.604 | 0.977 | 0.839 | 0.741 | 0.593 | 0.993 |
-| folding node (V) | 0.136 | 0.127 | 0.160 | 0.132 | 0.155 | 0.135 | 0.149 |
-| first-stage gain A01 | 86 | 100 | 57 | 106 | 53 | 94 | 54 |
+| high node (V) | 0.781 | 0.605 | 0.977 | 0.839 | 0.741 | 0.593 | 0.993 |
+| folding node (V) | 0.137 | 0.128 | 0.160 | 0.133 | 0.155 | 0.136 | 0.149 |
+| first-stage gain A01 | 86 | 99 | 57 | 106 | 53 | 94 | 54 |
 | second-stage gain A02 | 44 | 43 | 43 | 47 | 39 | 43 | 46 |
 
-The aim was 50 mV on every device at every corner and crossing. It is met at tt, slow and the slow crossings by every device but the sink and top source, which sit 14 to 24 mV above vdss at tt, and it is missed at the three fast conditions, where the nmos cascode sits up to 14 mV inside vdss and the output devices keep only 11 to 15 mV at +-0.7 V and 1.08 V.
+The aim was 50 mV on every device at every corner and crossing. It is met at tt, slow and the slow crossings by every device but the sink and top source, which sit 12 to 22 mV above vdss there, and it is missed at the three fast conditions, where the nmos cascode sits up to 15 mV inside vdss, the top source sits 1 mV inside it at ff_hot_low, and the output devices keep only 12 to 14 mV at +-0.7 V and 1.08 V.
 
 The limit is physical. In weak inversion the model's vdss does not fall below about 4.5 kT/q, 138 mV at 85 C (a 112 um by 1 um nmos at 36 uA, fast corner). The sink and cascode then need at least 2 x (138 + 50) = 376 mV between the low node and vss, while the low node is the gate of the output nmos and sits at 0.28 to 0.30 V at the fast conditions. Lifting it by 80 mV at fast lifts it at slow as well, because the output nmos moves by only about 0.1 V between ss at 0 C and ff at 85 C, and the floating pair, which takes the rest of the supply at ss_bcs, has only 50 mV to give. The high side has the same shape with about 30 mV less shortfall. We therefore keep the nmos stack centred at the fast conditions, with the drop of the cascode bias in rppd, which follows vdss with temperature and leaves the sink 6 to 22 mV above vdss at every condition. doc/notes-amplifier.md keeps the three attempts.

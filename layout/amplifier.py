@@ -146,7 +146,7 @@ def tap(cell, x0, y0, x1, y1, well=False):
 
 
 def pcell(cell, name, x, y, rot=0, **params):
-    """Places another kit PCell (rppd, rhigh, cmim) with its origin at (x, y)."""
+    """Places another kit PCell (rppd, cmim) with its origin at (x, y)."""
     pc = LY.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
     cell.insert(db.CellInstArray(pc.cell_index(), db.Trans(rot, False, x, y)))
     return pc

@@ -36,34 +36,36 @@ The SAR must sample 2 ns before p2 falls. Once p2 has fallen the loop is open an
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone (commit 259cd72) with an empty HOME on 2026-12-25, which ended SIGNOFF PASS on the drawn amplifier (signoff/amplifier.toml) and SIGNOFF OPEN on the whole circuit (signoff/sample_hold.toml) in 1440 s. The amplifier core is its extracted layout (doc/layout.md). The other blocks are schematics with estimated wire loads. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
+Every figure below is from `.ci/run` on a clean clone (commit 8890fa3) with an empty HOME on 2026-12-25, which ended SIGNOFF PASS on the drawn amplifier (signoff/amplifier.toml) and SIGNOFF OPEN on the whole circuit (signoff/sample_hold.toml) in 1666 s. The amplifier core is its extracted layout (doc/layout.md). The other blocks are schematics with estimated wire loads. doc/results.md keeps the figures of that run by corner, with the worst corner and margin of each row.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
-| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0003 to 0.0072 | 0.0001 to 0.0120 | |
-| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0020 | 0.0036 | 0.0014 |
-| gain_error, worst of 8 codes | at most 0.15 % | 0.021 | 0.015 | 0.078 |
-| gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.101 |
-| gain_mismatch, 8 samples at tt | at most 0.15 % | 0.018 to 0.039 | | |
-| phase_margin, worst of 0 and +-0.8 V (also the amplifier alone) | at least 50 deg | 59.27 | 59.89 | 59.64 |
-| cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 66.57 | 61.71 | 69.96 |
-| cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 68.56 | 63.47 | 69.36 |
-| wakeup, worst code at its worst phase | at most 2 us | 1.26 | 1.49 | 1.25 |
-| bias_startup | at most 1.5 us | 0.31 | 0.30 | 0.33 |
-| power_down | at most 100 nA | | | 57.9 |
-| supply_current | at most 250 uA | 134.6 | | |
-| function_typical, function | at most 1.5 mV | 0.151 | 0.110 | 0.562 |
-| noise (stretch, .noise estimate) | at most 150 uV | 284, not met | 256, not met | 333, not met |
+| settling, at the trimmed code (4 everywhere) | at most 0.4 mV | 0.0030 | 0.0052 | 0.0013 |
+| settling_mismatch, 8 samples at tt and at slow | at most 0.4 mV | 0.0010 to 0.0080 | 0.0016 to 0.0101 | |
+| settling_untrimmed, code 4 (stretch) | at most 0.4 mV | 0.0030 | 0.0052 | 0.0013 |
+| gain_error, worst of 8 codes | at most 0.15 % | 0.030 | 0.026 | 0.048 |
+| gain_error_low_supply, fast at 1.08 V (own row) | at most 0.15 % | | | 0.059 |
+| gain_mismatch, 8 samples at tt and at fast | at most 0.15 % | 0.027 to 0.045 | | 0.046 to 0.060 |
+| gain_mismatch_low_supply, 8 samples at fast and 1.08 V (own row) | at most 0.15 % | | | 0.055 to 0.076 |
+| phase_margin, worst of 0 and +-0.8 V (also the amplifier alone) | at least 50 deg | 56.97 | 57.79 | 54.80 |
+| phase_margin_mismatch, 8 samples a corner | at least 50 deg | 54.44 to 61.55 | 55.98 to 62.10 | 52.19 to 58.77 |
+| cm_phase_margin, hold, worst of 8 codes | at least 50 deg | 64.49 | 60.62 | 63.75 |
+| cm_track_phase_margin, track, worst of 8 codes (own row) | at least 50 deg | 65.54 | 61.21 | 65.46 |
+| wakeup, worst code at its worst phase | at most 2 us | 1.26 | 1.52 | 1.25 |
+| bias_startup | at most 1.5 us | 0.30 | 0.28 | 0.32 |
+| power_down | at most 100 nA | | | 63.7 |
+| supply_current | at most 250 uA | 135.1 | | |
+| function_typical, function | at most 1.5 mV | 0.220 | 0.187 | 0.353 |
+| noise (stretch, .noise estimate) | at most 150 uV | 334, not met | 302, not met | 396, not met |
 | model_agreement | at most 0.15 mV | pending, the model is not built | | |
 | thd (stretch, model) | at most -66 dBc | not measured, the model is not built | | |
-| capture_steady (own row) | at most 0.1 mV | 0.0000 | 0.0000 | 0.0000 |
-| drive_reset (own row) | at most 10 mV | 3.64 | 7.90 | 10.24, not met |
-| held_common_mode (own row) | at most 10 mV | 2.38 | 4.56 | 1.18 |
-| vcmo_track_current, vcmi_track_current (own rows) | at most 1 uA | 0.002, 0.005 | 0.001, 0.004 | 0.003, 0.006 |
-| vhref_track_hold, vlref_track_hold (own rows) | at most 10 mV | 0.11, 0.007 | 0.13, 0.005 | 0.12, 0.001 |
+| capture_steady (own row) | at most 0.1 mV | 0.0001 | 0.0000 | 0.0000 |
+| drive_reset (own row) | at most 10 mV | 2.44 | 8.21 | 7.65 |
+| held_common_mode (own row) | at most 10 mV | 5.00 | 8.28 | 3.28 |
+| vcmo_track_current, vcmi_track_current (own rows) | at most 1 uA | 0.002, 0.005 | 0.002, 0.004 | 0.003, 0.006 |
+| vhref_track_hold, vlref_track_hold (own rows) | at most 10 mV | 0.12, 0.003 | 0.14, 0.007 | 0.12, 0.002 |
 
-The drawn core passes the kit's DRC deck, LVS, the own LU.b and wide-metal spacing checks, and keeps each high drive node at 18.7 fF of extracted wiring. The planted faults are caught: a mistyped drain net on the bias start-up pull-down fails the bias_startup row, and a trim unit wired to the other side's switch fails LVS. drive_reset misses at fast by 0.24 mV, and signoff/pending lists it with its attempts, together with what is not built yet. The four corner crossings were run once outside CI, on the schematic (doc/crossings.md).
+The drawn core passes the kit's DRC deck, LVS, the own LU.b and wide-metal spacing checks, and keeps each high drive node at 39.8 fF of extracted wiring or less, against 60 fF. The planted faults are caught: a mistyped drain net on the bias start-up pull-down fails the bias_startup row, and a trim unit wired to the other side's switch fails LVS. Every row run in CI is met but model_agreement, which waits for the model, and the stretch row noise. The four corner crossings were run once outside CI, on the schematic (doc/crossings.md). There drive_reset misses at ss_bcs (10.82 mV, and 10.76 mV on the extracted core), and signoff/pending lists that miss with its attempts, together with the headroom aim of the folding stack and what is not built yet.
 
 ## Use
 

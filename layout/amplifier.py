@@ -1007,18 +1007,19 @@ def draw_folded_cascode():
         via(c, heads[k][0] - 1500 * (k == "rtail"), yb_head, 1, 4)
     hwire(c, 4, X(-1, 45000), heads["rtail"][0] - 1500, yb_head)      # vdd
     hwire(c, 4, heads["rbnc_5"][0], X(1, 45000), yb_head)             # vss
-    for s, y, names in ((-1, 46600, ("rcmo_p", "rcmo_n")), (1, 47400, ("rsink_p", "rsink_n"))):
+    # The vdd line at 46.6 um also feeds the well ties of the tail halves, so it is drawn whether or
+    # not the stack has degeneration resistors.
+    for s, y, names, reach in ((-1, 46600, ("rcmo_p", "rcmo_n"), [X(1, 11100) + 190]),
+                               (1, 47400, ("rsink_p", "rsink_n"), [])):
         via(c, X(s, 45000), yb_head, 3, 4)
         xs = [heads[k][0] for k in names if k in heads]
         for x in xs:
             via(c, x, yt_head, 1, 3)
             vwire(c, 3, x, yt_head, y)
             via(c, x, y, 3, 4)
-        if xs:
+        if xs or reach:
             via(c, X(s, 45000), y, 3, 4)
-            hwire(c, 4, min(xs + [X(s, 45000)]), max(xs + [X(s, 45000)]), y)
-    hwire(c, 4, X(-1, 45000), X(1, 11100) + 190, 46600)              # vdd to the tail's well ties
-    via(c, X(-1, 45000), 46600, 3, 4)
+            hwire(c, 4, min(xs + reach + [X(s, 45000)]), max(xs + reach + [X(s, 45000)]), y)
 
     # bias resistor heads to their devices, nested so that the Metal2 routes never cross
     routes = {k: (heads[k][0], heads[k][2], y) for names in (("rbpc_3", "rbcp", "rrefp"), ("rbnc_1",))

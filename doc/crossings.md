@@ -134,6 +134,7 @@ The quiescent bench no longer prints iq_ua (its device name is renumbered in the
 ## Misses
 
 - The function and quiescent decks read the replica voltages under the names that the extracted amplifier gives them (xoutput_vhref, xoutput_vlref). On the schematic these nets are xoutput.vhref and xoutput.vlref, so these runs used copies of the two decks and their post scripts with only those probes renamed, in the run folders. The committed decks are unchanged.
+- The first runs of the trim bench at the four crossings for this note (commit c912574) stopped at once with "unknown subckt": the bench's cell list named the amplifier's blocks but not the amplifier itself, and bench/trim.py, unlike the deck benches, does not include circuit/amplifier.spice. The configuration now gives the trim bench the amplifier as one cell, from its schematics, as signoff/sample_hold.toml does (commit 8017545), and the runs above come from it.
 - drive_reset misses at ss_bcs, with the low drive nodes 10.8 mV below vlref at the end of every track. It is a static offset of the floating class-AB pair against its replica, not a node left floating: amplifier_op shows the same offset in the hold operating point (low_offset_mv of -10.81). ff_wcs, which missed with 10.89 mV before, now gives 8.28 mV.
 
 | Figure (function, probes renamed) | Row | tt | ss_cold_high | ff_hot_low | ss_bcs | ff_wcs |

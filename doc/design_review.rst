@@ -277,3 +277,9 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
      - The comment and the note were corrected, and the layout note describes the redrawn rows (E3).
      - reading of circuit/class_ab_output.spice, doc/notes-amplifier.md and doc/layout.md against the netlist and the GDS
      - Corrected.
+   * - D1
+     - Three documents called every hold after a sleep valid; the first hold after a release is lost at every corner.
+     - medium
+     - They now say holds ending within the wakeup figure after pd falls are invalid.
+     - reading against doc/results.md
+     - Corrected.

@@ -2,7 +2,7 @@
 
 lagless_sample_hold is a fully differential flip-around sample-and-hold hard macro on IHP SG13G2. It samples a 1.6 Vpp differential input onto two 1.5 pF cap_cmim capacitors, flips them around a two-stage Miller amplifier and drives the 2 pF DAC of a 12-bit SAR converter on each output. The clock is 2 MHz with 250 ns track and hold phases, and the macro sleeps below 100 nA between bursts. Supply is 1.08 to 1.32 V at 0 to 85 C.
 
-The amplifier has a p-input folded-cascode first stage and a rail-to-rail class-AB output stage with floating class-AB bias. Its Miller capacitor carries a 3-bit damping trim, set by pins and chosen by the production trim procedure in trim/. The common-mode loop stays closed in both phases through two CMFB capacitor sets, one written in track and one in hold, so the amplifier sits in track at exactly the quiescent state of hold and draws nothing from vcmo. Every state is rewritten once a period, so a held value carries no memory of an earlier sample or of a sleep (doc/track-state.md).
+The amplifier has a p-input folded-cascode first stage and a rail-to-rail class-AB output stage with floating class-AB bias. Its Miller capacitor carries a 3-bit damping trim, set by pins and chosen by the production trim procedure in trim/. The common-mode loop stays closed in both phases through two CMFB capacitor sets, one written in track and one in hold, so the amplifier sits in track at exactly the quiescent state of hold and draws nothing from vcmo. Every state is rewritten once a period, so a held value carries no memory of an earlier sample (doc/track-state.md). After a sleep, the holds that end within the wakeup figure after pd falls are not valid.
 
 ```
             p1 (late)            p2                                     pd, trim[2:0]
@@ -28,7 +28,7 @@ The amplifier has a p-input folded-cascode first stage and a rail-to-rail class-
 | vcmi | in | amplifier input common mode, 0.3 V |
 | vcmo | in | output common mode, vdd/2 |
 | p1, p1e, p2 | in | non-overlapping phases: p1 high 245 ns from the start of each 500 ns period, p1e falling 2 ns before p1, p2 high from 250 ns to 495 ns |
-| pd | in | power-down, high in sleep with the clocks stopped low |
+| pd | in | power-down, high in sleep with the clocks stopped low; holds that end within the wakeup figure after pd falls are not valid |
 | trim0..2 | in | damping trim code, static, 4 by default |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -2,7 +2,7 @@
 
 The flip-around network samples each input on the bottom plate of a 1.5 pF cap_cmim while the top plate sits at vcmi, then connects the same bottom plate to the output for hold. The capacitor sampling vinp has its top plate on inn and drives outp in hold, so the loop around the amplifier is negative. The top-plate switch opens on p1e, 2 ns before p1, so the charge on the amplifier input is fixed before the input switch injects anything that depends on the signal.
 
-The CMFB has two sets of 150 fF capacitors, so that the common-mode loop stays closed in both phases (doc/track-state.md). Set B is written across vcmo and cmref in track and joins the outputs to cmc in hold. Set A does the opposite: written in hold, it closes the loop in track, while the outputs are shorted to each other. A 1.8 pF capacitor on cmc divides the sensed common mode by about seven. Each set is rewritten once a period, so nothing has to survive a sleep.
+The CMFB has two sets of 150 fF capacitors, so that the common-mode loop stays closed in both phases (doc/track-state.md). Set B is written across vcmo and cmref in track and joins the outputs to cmc in hold. Set A does the opposite: written in hold, it closes the loop in track, while the outputs are shorted to each other. A 1.8 pF capacitor on cmc divides the sensed common mode by about seven. Each set is rewritten once a period, so no charge has to survive a sleep, but the holds within the wake-up time after a release are not valid.
 
 phase_drivers buffers p1, p1e, p2 and pd into true and complement lines, and makes rst as a second buffered copy of p1. rst therefore rises with p1, 5 ns after p2 falls, never on the SAR sampling edge.
 

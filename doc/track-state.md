@@ -16,7 +16,7 @@ The common-mode loop now stays closed in both phases, and the reset is different
 - The common-mode loop therefore sets the same cmc, the same drive-node voltages and the same output common mode in track as in a settled hold. The only difference is that the differential state is zero.
 - vcmo and vcmi only feed capacitor plates and the top-plate switches, so the current drawn from them is the switched charge alone.
 
-After a sleep, set A is stale in the first track, so the first track can start from a wrong common mode. Set B is written in that track, so the first hold is correct. The wake-up bench starts from leaked outputs and plates, and covers this.
+After a sleep, set A is stale in the first track, so the first track can start from a wrong common mode. The first hold after a release is therefore wrong, and so can be the next, so the SAR discards every hold that ends within the wakeup figure after pd falls. The wake-up bench starts from leaked outputs and plates, and covers this.
 
 ## Common-mode loop
 

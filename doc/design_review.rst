@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by working concrete failing 
    * - 1
      - After a sleep of 100 us or more the outputs have leaked toward the rails while cmc is parked, and a CMFB that keeps its working charge in capacitors needs several holds to recover it.
      - high
-     - The CMFB capacitors are rewritten across vcmo and cmref in every track and cmc is held at cmref, while rst switches the outputs to vcmo. Nothing has to survive a sleep.
+     - The CMFB capacitors are rewritten across vcmo and cmref in every track and cmc is held at cmref, while rst switches the outputs to vcmo. No charge has to survive a sleep.
      - wakeup bench, released from outputs and CMFB plates set near opposite rails, against the sign of the first sample, and top plates at ground, and compared with a run of the same code that never slept
      - Worst wake-up 0.76 us at tt, 0.77 us at slow and 0.76 us at fast against 2 us, equal at every code at the worst phase.
    * - 2
